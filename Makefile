@@ -1,0 +1,39 @@
+# Gunlek
+
+CORNER ?= tt
+BENCH ?= trim
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/logic.mk
+
+.PHONY: all trim sim signoff test lock clean
+
+all: build/trim_sar_cosim.vvp
+
+# Run the trim search at one corner and show the code and trip point
+trim: build/trim_sar_cosim.vvp
+	signoff sim signoff/gunlek.toml trim --corner $(CORNER) | tee build/trim.$(CORNER).log
+	@grep -E '^trim ' build/trim.$(CORNER).log | tr ' ,' '\n\n' | grep -E '^(code|trip_rise_c|trip_fall_c|hyst_c)='
+
+# Run one bench at one corner
+sim: build/trim_sar_cosim.vvp
+	signoff sim signoff/gunlek.toml $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off on every configuration
+signoff: build/trim_sar_cosim.vvp
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "pending rows:"
+	@cat signoff/pending
+
+# Run the project's own tests
+test: build/trim_sar_cosim.vvp
+	bash tests/run.sh
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+Gunlek supply current with the flag low
+
+.include "$ROOT/cells/gunlek.spice"
+
+* supplies, vdd ramped in 10 us through 100 ohm
+vsupply vdd_source 0 pwl(0 0 10u {vdd})
+rsupply vdd_source vdd 100
+vcore core_source 0 {vdd_core}
+rcore core_source vdd_core 100
+
+* detector with the code that the logic gives with trim_en low (code_in 16).
+* The logic is not co-simulated here, because at an idle clock it is a
+* pass-through, and d_cosim draws no current.
+.param code=16
+.include "$ROOT/benches/code_drive.cir"
+
+* Schmitt replica at the input voltage of the detector's own, on a supply of
+* its own, because the top cell has no pin for the Schmitt branch alone
+bcopy copy_source 0 v = v(xdut.out)
+rcopy copy_source copy_in 1k
+vreplica vdd_source replica_feed 0
+rreplica replica_feed replica_vdd 100
+bblank copy_blank 0 v = v(xdut.blank)
+xreplica copy_in replica_flag copy_blank 0 replica_vdd 0 schmitt
+creplica replica_flag 0 1p
+
+.control
+* start from the power-up ramp, because the operating point does not
+* converge at 27 degC, and run until the sense node has settled
+save flag vsupply#branch vcore#branch vreplica#branch xdut.out
+tran 1u 20m uic
+let last = length(time) - 1
+if v(flag)[last] gt 0.1
+  echo "ERROR: the flag is not low at the end of the transient"
+  quit 1
+end
+
+* average over the last 1 ms, with the current at 10 ms for the settling
+meas tran supply_current avg vsupply#branch from=19m to=20m
+meas tran core_current avg vcore#branch from=19m to=20m
+meas tran schmitt_current avg vreplica#branch from=19m to=20m
+meas tran supply_10ms find vsupply#branch at=10m
+meas tran replica_10ms find vreplica#branch at=10m
+let idd = -(supply_current + schmitt_current + core_current) * 1e9
+let idd_10ms = -(supply_10ms + replica_10ms) * 1e9
+echo "idd_10ms_na = $&idd_10ms"
+let schmitt = schmitt_current * 1e9
+let input = v(xdut.out)[last]
+echo "idd_na = $&idd"
+echo "schmitt_na = $&schmitt"
+echo "schmitt_input_v = $&input"
+echo "idd: the trim search's gate leakage is not in idd_na yet, because the logic is not simulated as gates"
+.endc
+.end

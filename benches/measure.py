@@ -1,0 +1,202 @@
+"""Gunlek sweep measurements."""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {field}")
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"{path}:{number}: {name} is {field}")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name, path="sweep"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name} (has {', '.join(table)})")
+    return table[name]
+
+
+def crossing(x, y, level, rising, hold=1):
+    """First x at which y crosses level in the given direction and stays past it
+    for hold points, interpolated."""
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError("crossing needs two equal columns of two points or more")
+    beyond = [value > level if rising else value < level for value in y]
+    for index in range(1, len(y)):
+        if beyond[index] and not beyond[index - 1] and all(beyond[index:index + hold]):
+            before, after = y[index - 1], y[index]
+            share = (level - before) / (after - before)
+            return x[index - 1] + share * (x[index] - x[index - 1])
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"no {direction} crossing of {level:g} between {x[0]:g} and {x[-1]:g}")
+
+
+def glitches(y, level, rising, hold):
+    """Runs of fewer than hold points past level that return, which a DC sweep
+    of a latch can only show where the solver restarted into the other state."""
+    beyond = [value > level if rising else value < level for value in y]
+    count, run = 0, 0
+    for index, state in enumerate(beyond):
+        if state:
+            run += 1
+        else:
+            if 0 < run < hold:
+                count += 1
+            run = 0
+    return count
+
+
+HOLD = 8
+
+
+def trip_point(table, supply, rising, signal="v(flag)", path="sweep"):
+    """Temperature at which the flag passes half the supply and stays past it."""
+    temperature = column(table, "temp-sweep", path)
+    flag = column(table, signal, path)
+    start, end = flag[0], flag[-1]
+    if rising and not (start < 0.1 * supply and end > 0.9 * supply):
+        raise MeasureError(f"{path}: flag does not go from low to high ({start:.3g} V to {end:.3g} V)")
+    if not rising and not (start > 0.9 * supply and end < 0.1 * supply):
+        raise MeasureError(f"{path}: flag does not go from high to low ({start:.3g} V to {end:.3g} V)")
+    return crossing(temperature, flag, supply / 2, rising, HOLD)
+
+
+def sweep_glitches(table, supply, rising, signal="v(flag)", path="sweep"):
+    return glitches(column(table, signal, path), supply / 2, rising, HOLD)
+
+
+def decode(select, supply):
+    """Code from the select lines sel0..sel4, each a voltage at vdd level."""
+    code = 0
+    for bit, voltage in enumerate(select):
+        if voltage > 0.8 * supply:
+            code |= 1 << bit
+        elif voltage >= 0.2 * supply:
+            raise MeasureError(f"sel{bit} at {voltage:.3g} V is neither low nor high")
+    return code
+
+
+def read_values(path):
+    """name = number lines of a run log, last value of each name."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                name, equals, rest = line.partition("=")
+                if equals and name.strip() and " " not in name.strip():
+                    try:
+                        values[name.strip()] = float(rest.split()[0])
+                    except (ValueError, IndexError):
+                        pass
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    return values
+
+
+def need(values, name, path="run.log"):
+    if name not in values:
+        raise MeasureError(f"{path}: {name} was not printed")
+    return values[name]
+
+
+def trim(folder, log="run.log"):
+    """Figures of the trim bench from its transient values and sweeps."""
+    values = read_values(f"{folder}/{log}")
+    supply = need(values, "vdd_v", log)
+    code_out = int(round(need(values, "code_out", log)))
+    flag_at_done = need(values, "flag_at_done_v", log)
+    select = [need(values, f"sel{bit}_v", log) for bit in range(5)]
+
+    decoded = decode(select, supply)
+    figures = {"code": code_out, "code_decoded": decoded}
+    failures = []
+    if decoded != code_out:
+        failures.append(f"the DAC decodes code {decoded}, the search gave {code_out}")
+    if flag_at_done > supply / 2:
+        failures.append(f"flag is high ({flag_at_done:.3g} V) when done rises")
+
+    up = read_table(f"{folder}/up.dat")
+    down = read_table(f"{folder}/down.dat")
+    rise = trip_point(up, supply, True, path="up.dat")
+    fall = trip_point(down, supply, False, path="down.dat")
+    figures.update(trip_rise_c=rise, trip_fall_c=fall, hyst_c=rise - fall,
+                   dc_glitches=sweep_glitches(up, supply, True) + sweep_glitches(down, supply, False))
+    for name, sweep, level in (("trip_rise_3v0_c", "up_3v0.dat", 3.0), ("trip_rise_3v6_c", "up_3v6.dat", 3.6)):
+        figures[name] = trip_point(read_table(f"{folder}/{sweep}"), level, True, path=sweep)
+    for name, sweep in (("trip_rise_next_c", "up_next.dat"), ("trip_rise_previous_c", "up_previous.dat")):
+        try:
+            table = read_table(f"{folder}/{sweep}")
+        except MeasureError:
+            if (name == "trip_rise_next_c" and code_out == 31) or (name == "trip_rise_previous_c" and code_out == 0):
+                continue
+            raise
+        figures[name] = trip_point(table, supply, True, path=sweep)
+    return figures, failures
+
+
+def codes(folder):
+    values = read_values(f"{folder}/run.log")
+    supply = need(values, "vdd_v")
+    figures = {"dc_glitches": 0}
+    for code in (0, 31):
+        table = read_table(f"{folder}/code{code}.dat")
+        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat")
+        figures["dc_glitches"] += sweep_glitches(table, supply, True)
+    return figures, []
+
+
+def midcode(folder):
+    values = read_values(f"{folder}/run.log")
+    supply = need(values, "vdd_v")
+    table = read_table(f"{folder}/up.dat")
+    return {"trip_rise_c": trip_point(table, supply, True, path="up.dat"),
+            "dc_glitches": sweep_glitches(table, supply, True)}, []
+
+
+BENCHES = {"codes": codes, "midcode": midcode}
+
+
+def main(arguments):
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES or not folder:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [RUN_FOLDER, default $SIGNOFF_DIR]", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    try:
+        figures, failures = BENCHES[bench](folder)
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for failure in failures:
+        print(f"measure {bench}: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,122 @@
+"""Trim bench: the search in a transient, then trip point sweeps at the code found."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|failed to load|meas.* failed!", re.M)
+SWEEP = "dc temp 100 200 0.25"
+
+SWEEP_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+save flag vdd_source
+
+* up from the low state and down from the high state
+{sweep}
+wrdata up.dat v(flag)
+let nominal = v(vdd_source)[0]
+set nominal = "$&nominal"
+dc temp 200 100 -0.25
+wrdata down.dat v(flag)
+
+* up at both ends of the supply range
+alter vsupply dc = 3.0
+{sweep}
+wrdata up_3v0.dat v(flag)
+alter vsupply dc = 3.6
+{sweep}
+wrdata up_3v6.dat v(flag)
+alter vsupply dc = $nominal
+{neighbours}
+quit 0
+.endc
+"""
+
+NEIGHBOUR = """
+* up at code {code}
+alterparam code = {code}
+reset
+{sweep}
+wrdata {name}.dat v(flag)
+"""
+
+
+def deck(title, body, code=None):
+    """A whole deck: the corner's header and cells, the analog top and a body."""
+    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/cells/gunlek.spice"']
+    if code is not None:
+        lines.append(f".param code={code}")
+    return "\n".join(lines) + "\n" + body.replace("$ROOT", ROOT) + "\n.end\n"
+
+
+def run(folder, name, text):
+    """Run one deck with ngspice in the run folder and return its log."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"trim: running {name}.sp", flush=True)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = ERROR.findall(log)
+    if result.returncode != 0 or errors:
+        tail = "\n".join(line for line in log.splitlines() if ERROR.search(line))[-2000:]
+        raise measure.MeasureError(f"{name}.sp failed (exit {result.returncode}):\n{tail}")
+    return log
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("trim: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
+        return 2
+    if not os.path.exists(os.path.join(ROOT, "build", "trim_sar_cosim.vvp")):
+        print("trim: build/trim_sar_cosim.vvp is missing (make build/trim_sar_cosim.vvp)", file=sys.stderr)
+        return 1
+
+    try:
+        # Run the search and store its values
+        with open(os.path.join(ROOT, "benches", "trim_search.cir")) as handle:
+            search = handle.read()
+        run(folder, "search", deck("Gunlek trim search", search))
+        values = measure.read_values(os.path.join(folder, "search.log"))
+        supply = measure.need(values, "vdd_v", "search.log")
+        select = [measure.need(values, f"sel{bit}_v", "search.log") for bit in range(5)]
+        code = measure.decode(select, supply)
+
+        # Sweep at the code that the DAC holds, and at its neighbours
+        neighbours = "".join(NEIGHBOUR.format(code=number, name=name, sweep=SWEEP)
+                             for number, name in ((code + 1, "up_next"), (code - 1, "up_previous"))
+                             if 0 <= number <= 31)
+        drive = ""
+        for part in ("supplies.cir", "code_drive.cir"):
+            with open(os.path.join(ROOT, "benches", part)) as handle:
+                drive += handle.read()
+        control = SWEEP_CONTROL.format(sweep=SWEEP, neighbours=neighbours)
+        run(folder, "sweep", deck("Gunlek trim sweeps", drive + control, code=code))
+
+        figures, failures = measure.trim(folder, "search.log")
+    except measure.MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"done_us = {measure.need(values, 'done_us', 'search.log'):.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for failure in failures:
+        print(f"trim: FAILED, {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

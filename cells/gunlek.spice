@@ -1,0 +1,49 @@
+* gunlek: over-temperature detector, analog top
+
+* The leaf blocks come from their own files, which a testbench includes ahead
+* of this one. Capacitors named cw are wire load estimates for the schematic
+* and go away once the blocks are drawn and extracted.
+.subckt gunlek vdd vdd_core vss code_n4 code_n3 code_n2 code_n1 code_n0
++ trial_rst flag flag_core
+
+* sense chain
+xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss leak_dac
+xmirror vdd s d out pre_n mirror
+xload out vss rload
+xschmitt out flag blank reset vdd vss schmitt
+xstartup blank pre_n vdd vss startup
+
+* code shifters
+* They take the inverted code, so that their default state with vdd_core
+* absent steers every group to s (code 31).
+xshift4 code_n4 selb4 sel4 vdd vdd_core vss lvl_up
+xshift3 code_n3 selb3 sel3 vdd vdd_core vss lvl_up
+xshift2 code_n2 selb2 sel2 vdd vdd_core vss lvl_up
+xshift1 code_n1 selb1 sel1 vdd vdd_core vss lvl_up
+xshift0 code_n0 selb0 sel0 vdd vdd_core vss lvl_up
+
+* trial reset shifter, default state releases the reset
+xshift_reset trial_rst reset reset_n vdd vdd_core vss lvl_up
+
+* flag to the core domain
+xshift_flag flag flag_core vdd_core vss lvl_down
+
+* wire load estimates
+cw_s s vss 40f
+cw_d d vss 40f
+cw_out out vss 20f
+cw_blank blank vss 10f
+cw_pre pre_n vss 10f
+cw_reset reset vss 10f
+cw_flag flag vss 20f
+cw_sel4 sel4 vss 15f
+cw_sel3 sel3 vss 15f
+cw_sel2 sel2 vss 15f
+cw_sel1 sel1 vss 15f
+cw_sel0 sel0 vss 15f
+cw_selb4 selb4 vss 15f
+cw_selb3 selb3 vss 15f
+cw_selb2 selb2 vss 15f
+cw_selb1 selb1 vss 15f
+cw_selb0 selb0 vss 15f
+.ends gunlek

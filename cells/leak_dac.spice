@@ -1,0 +1,75 @@
+* leak_dac: leakage unit array
+
+* Each unit is an sg13_hv_nmos held off (gate and body on vss) with source and
+* drain joined, so only its n+ junctions leak. Units on d keep the same reverse
+* bias as those on s, so a group that moves between them needs no recharge.
+.subckt leak_dac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
+
+* fixed base, two units on s
+xf0 s vss leak_dac_unit
+xf1 s vss leak_dac_unit
+
+* group 0, one unit
+xu0_0 g0 vss leak_dac_unit
+xs0 g0 selb0 s vdd leak_dac_switch
+xd0 g0 sel0 d vdd leak_dac_switch
+
+* group 1, two units
+xu1_0 g1 vss leak_dac_unit
+xu1_1 g1 vss leak_dac_unit
+xs1 g1 selb1 s vdd leak_dac_switch
+xd1 g1 sel1 d vdd leak_dac_switch
+
+* group 2, four units
+xu2_0 g2 vss leak_dac_unit
+xu2_1 g2 vss leak_dac_unit
+xu2_2 g2 vss leak_dac_unit
+xu2_3 g2 vss leak_dac_unit
+xs2 g2 selb2 s vdd leak_dac_switch
+xd2 g2 sel2 d vdd leak_dac_switch
+
+* group 3, eight units
+xu3_0 g3 vss leak_dac_unit
+xu3_1 g3 vss leak_dac_unit
+xu3_2 g3 vss leak_dac_unit
+xu3_3 g3 vss leak_dac_unit
+xu3_4 g3 vss leak_dac_unit
+xu3_5 g3 vss leak_dac_unit
+xu3_6 g3 vss leak_dac_unit
+xu3_7 g3 vss leak_dac_unit
+xs3 g3 selb3 s vdd leak_dac_switch
+xd3 g3 sel3 d vdd leak_dac_switch
+
+* group 4, sixteen units
+xu4_0 g4 vss leak_dac_unit
+xu4_1 g4 vss leak_dac_unit
+xu4_2 g4 vss leak_dac_unit
+xu4_3 g4 vss leak_dac_unit
+xu4_4 g4 vss leak_dac_unit
+xu4_5 g4 vss leak_dac_unit
+xu4_6 g4 vss leak_dac_unit
+xu4_7 g4 vss leak_dac_unit
+xu4_8 g4 vss leak_dac_unit
+xu4_9 g4 vss leak_dac_unit
+xu4_10 g4 vss leak_dac_unit
+xu4_11 g4 vss leak_dac_unit
+xu4_12 g4 vss leak_dac_unit
+xu4_13 g4 vss leak_dac_unit
+xu4_14 g4 vss leak_dac_unit
+xu4_15 g4 vss leak_dac_unit
+xs4 g4 selb4 s vdd leak_dac_switch
+xd4 g4 sel4 d vdd leak_dac_switch
+.ends leak_dac
+
+* one leakage unit
+.subckt leak_dac_unit n vss
+* 10 um wide with 12.5 um drains, so 250 um2 of n+ leaks about 150 pA at 150 degC
+xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=125p ad=125p ps=45u pd=45u
+.ends leak_dac_unit
+
+* one group switch
+.subckt leak_dac_switch g sel n vdd
+* PMOS, because s and d sit about 1 V below vdd; minimum junctions, since
+* their p+ leaks into the group against the units
+xm g sel n vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends leak_dac_switch

@@ -1,0 +1,52 @@
+* Power-on blanking
+
+* The timing capacitor hangs from vdd, so node rc follows the supply ramp
+* and blank is asserted as soon as the gates can switch. The rhigh resistor
+* then pulls rc to vss, and blank is released when rc falls through the
+* lower threshold of the Schmitt stage. Settled, rc sits at vss and no
+* branch conducts. When vdd drops, rc is pushed below vss and returns
+* through the same resistor, which re-arms the block.
+
+.subckt startup blank pre_n vdd vss
+
+* Timing resistor
+* 2400 um of 0.5 um rhigh, about 7.8 Mohm at 27 degC, sets T_b with the capacitor
+XRTIM rc vss vss rhigh w=0.5u l=2400u
+
+* Timing capacitor
+* Four PMOS gates of 70 x 10 um make about 12 pF once inverted, 3 times denser than MIM.
+XCTIM1 vdd rc vdd vdd sg13_hv_pmos w=70u l=10u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+* 70/10, one quarter of the capacitor
+XCTIM2 vdd rc vdd vdd sg13_hv_pmos w=70u l=10u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+* 70/10, one quarter of the capacitor
+XCTIM3 vdd rc vdd vdd sg13_hv_pmos w=70u l=10u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+* 70/10, one quarter of the capacitor
+XCTIM4 vdd rc vdd vdd sg13_hv_pmos w=70u l=10u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+
+* Schmitt stage, sense low while rc is high
+* 0.3/1 keeps the gate load on rc small and the crossover current low
+XPTOP ptap rc vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/1, same as the upper device
+XPBOT sense rc ptap vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/1, same as the PMOS stack
+XNBOT ntap rc vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/1, same as the lower device
+XNTOP sense rc ntap vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/1 feedback, as strong as the stack, puts the lower threshold near 1 V
+XPFB vss sense ptap vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/1 feedback, as strong as the stack
+XNFB vdd sense ntap vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Blank driver
+* 1/0.5 charges two reset gates within nanoseconds
+XPBLK blank sense vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5/0.5 matches the pull-up
+XNBLK blank sense vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Precharge driver
+* 1/0.5 charges the 50 fF switch gate in a few ns
+XPPRE pre_n blank vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5/0.5 matches the pull-up
+XNPRE pre_n blank vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends startup

@@ -1,0 +1,26 @@
+# Trim search logic
+
+LOGIC_RTL := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+
+# Build the Icarus image for d_cosim
+build/trim_sar_cosim.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	@echo "building $@"
+	iverilog -g2012 -s trim_sar_cosim -o $@ $(LOGIC_RTL)
+
+# Run the Icarus self-test
+.PHONY: logic-test
+logic-test:
+	bash tests/logic/run.sh
+
+# Run the search in ngspice from build/, beside a copy of the kit's .spiceinit
+.PHONY: sar-demo
+sar-demo: build/trim_sar_cosim.vvp
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/.spiceinit
+	@echo "running benches/sar_demo.sp"
+	cd build && PDK=ihp-sg13g2 ngspice -b ../benches/sar_demo.sp
+
+.PHONY: logic-clean
+logic-clean:
+	rm -f build/trim_sar_cosim.vvp
+	rm -rf build/tests/logic

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Gunlek tests
+set -euo pipefail
+cd "$(dirname "${BASH_SOURCE[0]}")/.."
+
+# Check the project's copy of the locked limits
+echo "== lock"
+signoff lock
+
+# Run the measurement tests
+echo "== measurements"
+python3 tests/test_measure.py -v
+
+# Run the trim search's Icarus tests
+echo "== trim search logic"
+bash tests/logic/run.sh
+
+echo "all tests passed"
