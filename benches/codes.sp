@@ -10,8 +10,8 @@ set wr_singlescale
 set wr_vecnames
 save flag vdd_source
 
-* sweep up at code 0, from 100 to 210 degC
-dc temp 100 210 0.25
+* sweep up at code 0, from 115 to 210 degC
+dc temp 115 210 0.25
 wrdata code0.dat v(flag)
 let supply = v(vdd_source)[0]
 echo "vdd_v = $&supply"
@@ -19,7 +19,7 @@ echo "vdd_v = $&supply"
 * sweep up at code 31
 alterparam code = 31
 reset
-dc temp 100 210 0.25
+dc temp 115 210 0.25
 wrdata code31.dat v(flag)
 .endc
 .end

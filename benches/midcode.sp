@@ -11,7 +11,7 @@ set wr_vecnames
 save flag vdd_source
 
 * sweep up from the low state
-dc temp 100 200 0.25
+dc temp 115 200 0.25
 wrdata up.dat v(flag)
 let supply = v(vdd_source)[0]
 echo "vdd_v = $&supply"

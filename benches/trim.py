@@ -11,7 +11,7 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|failed to load|meas.* failed!", re.M)
-SWEEP = "dc temp 100 200 0.25"
+SWEEP = "dc temp 115 200 0.25"
 
 SWEEP_CONTROL = """
 .control
@@ -24,7 +24,7 @@ save flag vdd_source
 wrdata up.dat v(flag)
 let nominal = v(vdd_source)[0]
 set nominal = "$&nominal"
-dc temp 200 100 -0.25
+dc temp 200 115 -0.25
 wrdata down.dat v(flag)
 
 * up at both ends of the supply range

@@ -11,22 +11,22 @@ xf1 s vss leak_dac_unit
 
 * group 0, one unit
 xu0_0 g0 vss leak_dac_unit
-xs0 g0 selb0 s vdd leak_dac_switch
-xd0 g0 sel0 d vdd leak_dac_switch
+xs0 g0 sel0 selb0 s vdd vss leak_dac_switch
+xd0 g0 selb0 sel0 d vdd vss leak_dac_switch
 
 * group 1, two units
 xu1_0 g1 vss leak_dac_unit
 xu1_1 g1 vss leak_dac_unit
-xs1 g1 selb1 s vdd leak_dac_switch
-xd1 g1 sel1 d vdd leak_dac_switch
+xs1 g1 sel1 selb1 s vdd vss leak_dac_switch
+xd1 g1 selb1 sel1 d vdd vss leak_dac_switch
 
 * group 2, four units
 xu2_0 g2 vss leak_dac_unit
 xu2_1 g2 vss leak_dac_unit
 xu2_2 g2 vss leak_dac_unit
 xu2_3 g2 vss leak_dac_unit
-xs2 g2 selb2 s vdd leak_dac_switch
-xd2 g2 sel2 d vdd leak_dac_switch
+xs2 g2 sel2 selb2 s vdd vss leak_dac_switch
+xd2 g2 selb2 sel2 d vdd vss leak_dac_switch
 
 * group 3, eight units
 xu3_0 g3 vss leak_dac_unit
@@ -37,8 +37,8 @@ xu3_4 g3 vss leak_dac_unit
 xu3_5 g3 vss leak_dac_unit
 xu3_6 g3 vss leak_dac_unit
 xu3_7 g3 vss leak_dac_unit
-xs3 g3 selb3 s vdd leak_dac_switch
-xd3 g3 sel3 d vdd leak_dac_switch
+xs3 g3 sel3 selb3 s vdd vss leak_dac_switch
+xd3 g3 selb3 sel3 d vdd vss leak_dac_switch
 
 * group 4, sixteen units
 xu4_0 g4 vss leak_dac_unit
@@ -57,8 +57,8 @@ xu4_12 g4 vss leak_dac_unit
 xu4_13 g4 vss leak_dac_unit
 xu4_14 g4 vss leak_dac_unit
 xu4_15 g4 vss leak_dac_unit
-xs4 g4 selb4 s vdd leak_dac_switch
-xd4 g4 sel4 d vdd leak_dac_switch
+xs4 g4 sel4 selb4 s vdd vss leak_dac_switch
+xd4 g4 selb4 sel4 d vdd vss leak_dac_switch
 .ends leak_dac
 
 * one leakage unit
@@ -68,8 +68,13 @@ xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=125p ad=125p ps=45u pd=45u
 .ends leak_dac_unit
 
 * one group switch
-.subckt leak_dac_switch g sel n vdd
-* PMOS, because s and d sit about 1 V below vdd; minimum junctions, since
-* their p+ leaks into the group against the units
-xm g sel n vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* A transmission gate, because at the slow corner and -40 degC a PMOS alone,
+* with its well on vdd, barely conducts while s is still low after power-up,
+* and the groups then charge through the mirror input for milliseconds.
+.subckt leak_dac_switch g on on_b n vdd vss
+* PMOS carries the switch when s and d sit near vdd at hot; minimum junctions,
+* since their p+ leaks into the group against the units
+xp g on_b n vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NMOS carries it while s is low; its n+ adds 0.2 um2 of unit area
+xn g on n vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends leak_dac_switch

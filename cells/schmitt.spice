@@ -64,4 +64,11 @@ XNNOR2 rstn trial_rst vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=
 * 0.3/0.5 pull-up, far stronger than the leakage that holds cmp
 XPCMP cmp rstn vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* wire load estimates
+cw_mir mir vss 2f
+cw_cmp cmp vss 2f
+cw_stk stk vss 2f
+cw_trip trip vss 2f
+cw_tripn tripn vss 2f
+
 .ends schmitt

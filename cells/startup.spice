@@ -49,4 +49,11 @@ XPPRE pre_n blank vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 * 0.5/0.5 matches the pull-up
 XNPRE pre_n blank vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* wire load estimates
+* They also keep the regenerative edge of the stage within what the
+* transient solver can follow.
+cw_sense sense vss 2f
+cw_ptap ptap vss 2f
+cw_ntap ntap vss 2f
+
 .ends startup

@@ -13,13 +13,6 @@ build/trim_sar_cosim.vvp: $(LOGIC_RTL)
 logic-test:
 	bash tests/logic/run.sh
 
-# Run the search in ngspice from build/, beside a copy of the kit's .spiceinit
-.PHONY: sar-demo
-sar-demo: build/trim_sar_cosim.vvp
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/.spiceinit
-	@echo "running benches/sar_demo.sp"
-	cd build && PDK=ihp-sg13g2 ngspice -b ../benches/sar_demo.sp
-
 .PHONY: logic-clean
 logic-clean:
 	rm -f build/trim_sar_cosim.vvp

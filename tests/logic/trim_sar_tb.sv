@@ -16,6 +16,7 @@ module trim_sar_tb;
     logic [4:0] code_in = 5'd0;
     logic       flag    = 1'b0;
     logic [4:0] code;
+    logic [4:0] code_n;
     logic       trial_rst;
     logic [4:0] code_out;
     logic       done;
@@ -43,6 +44,7 @@ module trim_sar_tb;
         .code_in  (code_in),
         .flag     (flag),
         .code     (code),
+        .code_n   (code_n),
         .trial_rst(trial_rst),
         .code_out (code_out),
         .done     (done)
@@ -86,15 +88,24 @@ module trim_sar_tb;
 
     // Check outputs for X and Z
     always @(negedge clk)
-        if (watch_x && outputs_unknown({code, trial_rst, code_out, done})) begin
+        if (watch_x && outputs_unknown({code, code_n, trial_rst, code_out, done})) begin
             if (x_errors < 5)
                 $display("  unknown output at %0t ns", $time);
             x_errors++;
         end
 
     // Pack the outputs first, because Icarus misreads $isunknown on a concatenation
-    function automatic bit outputs_unknown(input logic [11:0] outputs);
+    function automatic bit outputs_unknown(input logic [16:0] outputs);
         return $isunknown(outputs);
+    endfunction
+
+    // Count the unknown output bits
+    function automatic int unknown_bits(input logic [16:0] outputs);
+        int count = 0;
+        for (int bit_index = 0; bit_index < 17; bit_index++)
+            if ($isunknown(outputs[bit_index]))
+                count++;
+        return count;
     endfunction
 
     task automatic report(input string name, input bit pass);
@@ -145,7 +156,7 @@ module trim_sar_tb;
         for (int value = 0; value < 32; value++) begin
             code_in = 5'(value);
             #100;
-            if (trial_rst !== 1'b0 || code !== code_in || $isunknown(code))
+            if (trial_rst !== 1'b0 || code !== code_in || code_n !== ~code_in || $isunknown(code))
                 pass = 1'b0;
         end
         clock_run = 1'b1;
@@ -161,7 +172,8 @@ module trim_sar_tb;
         #1000 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
         #1000;
-        pass = !outputs_unknown({code, trial_rst, code_out, done}) &&
+        $display("unknown_outputs = %0d", unknown_bits({code, code_n, trial_rst, code_out, done}));
+        pass = !outputs_unknown({code, code_n, trial_rst, code_out, done}) &&
                code_out === 5'd0 && done === 1'b0;
         watch_x = 1'b1;
         report("d: no unknown output after reset", pass);
