@@ -132,12 +132,15 @@ def trim(folder, log="run.log"):
     select = [need(values, f"sel{bit}_v", log) for bit in range(5)]
 
     decoded = decode(select, supply)
-    figures = {"code": code_out, "code_decoded": decoded}
+    figures = {"code": code_out, "code_decoded": decoded, "code_error": decoded - code_out,
+               "flag_at_done_v": flag_at_done}
     failures = []
     if decoded != code_out:
         failures.append(f"the DAC decodes code {decoded}, the search gave {code_out}")
     if flag_at_done > supply / 2:
         failures.append(f"flag is high ({flag_at_done:.3g} V) when done rises")
+    if decoded != code_out:
+        return figures, failures
 
     up = read_table(f"{folder}/up.dat")
     down = read_table(f"{folder}/down.dat")

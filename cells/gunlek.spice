@@ -32,8 +32,8 @@ xshift_flag flag flag_core vdd_core vss lvl_down
 cw_s s vss 40f
 cw_d d vss 40f
 cw_out out vss 20f
-cw_blank blank vss 10f
-cw_pre pre_n vss 10f
+cw_blank blank vss 50f
+cw_pre pre_n vss 50f
 cw_reset reset vss 10f
 cw_flag flag vss 20f
 cw_sel4 sel4 vss 15f

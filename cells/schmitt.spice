@@ -65,10 +65,10 @@ XNNOR2 rstn trial_rst vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=
 XPCMP cmp rstn vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire load estimates
-cw_mir mir vss 2f
-cw_cmp cmp vss 2f
-cw_stk stk vss 2f
-cw_trip trip vss 2f
-cw_tripn tripn vss 2f
+cw_mir mir vss 5f
+cw_cmp cmp vss 5f
+cw_stk stk vss 5f
+cw_trip trip vss 5f
+cw_tripn tripn vss 5f
 
 .ends schmitt

@@ -52,8 +52,8 @@ XNPRE pre_n blank vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u 
 * wire load estimates
 * They also keep the regenerative edge of the stage within what the
 * transient solver can follow.
-cw_sense sense vss 2f
-cw_ptap ptap vss 2f
-cw_ntap ntap vss 2f
+cw_sense sense vss 5f
+cw_ptap ptap vss 5f
+cw_ntap ntap vss 5f
 
 .ends startup

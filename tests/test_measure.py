@@ -144,11 +144,14 @@ class TrimBench(unittest.TestCase):
         self.write_log(9, [0, 0, 0, 3.3, 0], 0.0)
         figures, failures = measure.trim(self.folder)
         self.assertEqual(figures["code_decoded"], 8)
+        self.assertEqual(figures["code_error"], -1)
+        self.assertNotIn("trip_rise_c", figures)
         self.assertEqual(len(failures), 1)
 
     def test_flag_high_at_done_fails(self):
         self.write_log(9, [3.3, 0, 0, 3.3, 0], 3.2)
-        _, failures = measure.trim(self.folder)
+        figures, failures = measure.trim(self.folder)
+        self.assertAlmostEqual(figures["flag_at_done_v"], 3.2)
         self.assertEqual(len(failures), 1)
 
     def test_missing_value_fails(self):
