@@ -46,13 +46,13 @@ set temp = 27
 op
 let iu = vis#branch / 10
 set iu_27 = $&iu
-option gmin = 1e-18 rshunt = 1e17
+option gmin = 1e-18 rshunt = 1e16
 op
 let iu = vis#branch / 10
 set iu_27_low = $&iu
 let value = $iu_27 * 1e15
 echo "unit_current_27_fa = $&value"
-option gmin = 1e-17 rshunt = 1e16
+option gmin = 1e-17 rshunt = 1e15
 let value = 100 * abs($iu_27 - $iu_27_low) / $iu_27_low
 echo "gmin_shift_pct = $&value"
 

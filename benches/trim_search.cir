@@ -36,7 +36,7 @@ rstore0 store0 code_in0 10k
 .control
 save flag done alive code_out4 code_out3 code_out2 code_out1 code_out0 trial_rst
 + vdd_source core_source xdut.out xdut.s xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
-tran 100n 7.9m
+tran 200n 7.9m
 let last = length(time) - 1
 if time[last] lt 7.89m
   echo "ERROR: the transient stopped early"
