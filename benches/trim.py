@@ -13,6 +13,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
                    r"Unable to open input file|failed to load|meas.* failed!", re.M)
 SWEEP = "dc temp 115 200 0.25"
 
+# Print steps of the search transient. ngspice sometimes stops with
+# "timestep too small" where a zero-biased rhigh meets a logic edge, and
+# another print step moves its time points off that spot.
+PRINT_STEPS = ("200n", "150n", "250n")
+
 SWEEP_CONTROL = """
 .control
 set wr_singlescale
@@ -96,7 +101,15 @@ def main():
         # Run the search and store its values
         with open(os.path.join(ROOT, "benches", "trim_search.cir")) as handle:
             search = handle.read()
-        run(folder, "search", deck("Gunlek trim search", search))
+        search_deck = deck("Gunlek trim search", search)
+        for step in PRINT_STEPS:
+            try:
+                run(folder, "search", search_deck.replace("tran 200n 7.9m", f"tran {step} 7.9m"))
+                break
+            except measure.MeasureError as error:
+                if "Timestep too small" not in str(error) or step == PRINT_STEPS[-1]:
+                    raise
+                print(f"trim: the search stopped early with a {step} print step, rerunning with another", flush=True)
         values = measure.read_values(os.path.join(folder, "search.log"))
         supply = measure.need(values, "vdd_v", "search.log")
         select = [measure.need(values, f"sel{bit}_v", "search.log") for bit in range(5)]
