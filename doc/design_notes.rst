@@ -26,9 +26,9 @@ The ``block`` bench runs leak_dac, mirror and rload together at code 8
      - 94.1
    * - Its change with gmin and rshunt cut tenfold (%)
      - under 5
-     - 0.04
-     - 0.05
-     - 0.06
+     - 0.94
+     - 1.11
+     - 0.78
    * - Unit current at 150 °C (pA)
      - 147
      - 147.6
@@ -132,7 +132,12 @@ Transients stalling at the blanking edge
    rhigh devices and on the floating precharge nodes as blank fell. The load
    went from eight segments to two, the precharge, start-up and Schmitt
    nodes got wire load estimates (2 to 5 fF, 50 fF on blank and pre_n), and
-   every run sets rshunt to 1e15 Ω. The trim search prints every 200 ns.
+   every run sets rshunt to 1e15 Ω. With Gear integration the power-up at
+   tt and -40 °C still stopped at the blanking edge whatever the tolerances,
+   so every run uses the trapezoidal method. The search transient prints
+   every 200 ns and, if ngspice still stops with "timestep too small", the
+   trim bench runs it again with a print step of 150 ns and then 250 ns and
+   says so in its log.
 
 d_cosim outside a transient
    d_cosim gives no outputs in an operating point or a DC sweep, and its
@@ -156,10 +161,10 @@ Open: supply step
 ~~~~~~~~~~~~~~~~~
 
 A vdd step of 0.3 V in 10 µs at code 7 and 140 °C drives out from 0.50 V to
-1.76 V and the flag rises (``supply_step`` bench, tt). All 12 cases with a
-step of 0.6 V at 125 °C or 0.3 to 0.6 V at 140 °C fail at the fast corner.
-The charge C_s times the step must reach s, and through the mirror input it
-is multiplied by 32.
+1.98 V and the flag rises (``supply_step`` bench, tt). Of the 12 cases (0.3
+and 0.6 V from 3.0 V, 125 and 140 °C, three corners) only the 0.3 V step at
+125 °C stays quiet, at every corner. The charge C_s times the step must reach
+s, and through the mirror input it is multiplied by 32.
 
 Attempt 1 was analysis. A capacitor from vdd to s only spreads the same
 charge over a longer time, and at 30 mV of remaining stack disturbance the

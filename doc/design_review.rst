@@ -78,8 +78,8 @@ First review
      - The tester in the trim bench writes code_out back to code_in and
        lowers trim_en. The bench decodes the DAC's select lines, refuses a
        code that differs from code_out and sweeps at the decoded code.
-     - The trim bench prints ``code`` and ``code_decoded``. The planted
-       fault ``code_in_off_by_one`` must make it fail.
+     - Own row ``trim_code_error`` (decoded code minus code_out) at every
+       corner. The planted fault ``code_in_off_by_one`` makes it fail.
    * - R8
      - With rst_n never pulsed or vdd_core absent, trial_rst could start
        asserted and hold the flag low.
@@ -98,8 +98,9 @@ First review
    * - R10
      - A gmin of 1e-15 S swamps a unit's 27 °C current.
      - Medium
-     - Every run sets gmin to 1e-17 S, rshunt to 1e16 Ω and abstol to
-       1 fA, against a measured unit current of 84 fA at 27 °C.
+     - Every run sets gmin to 1e-17 S, rshunt to 1e15 Ω and abstol to
+       1 fA, against a measured unit current of 84 fA at 27 °C. Cutting
+       gmin and rshunt tenfold moves the unit current by 0.8 to 1.1 %.
      - Own row ``gmin_shift``, from the ``block`` bench: the unit current
        at 27 °C with gmin and rshunt cut tenfold.
    * - R11
@@ -107,7 +108,8 @@ First review
      - Medium
      - The search applies the result with one more 112-cycle reset window
        before done rises.
-     - The trim bench fails its run if the flag is high when done rises.
+     - Own row ``trim_flag_at_done``: the flag as done rises, at every
+       corner.
 
 Second review
 -------------
@@ -125,7 +127,8 @@ Second review
      - A vdd step inside 3.0 to 3.6 V charges the junction capacitance of s
        through the mirror input, and the mirrored transient raises the flag
        below 150 °C. Confirmed: at code 7 and 140 °C a 0.3 V step drives
-       out from 0.50 V to 1.76 V and the flag rises.
+       out from 0.50 V to 1.98 V and the flag rises. Only the 0.3 V step at
+       125 °C stays quiet.
      - High
      - Not fixed yet. See doc/design_notes.rst.
      - Own row ``supply_step_quiet`` (0.3 and 0.6 V steps at 125 and
