@@ -6,6 +6,12 @@
 * lower threshold of the Schmitt stage. Settled, rc sits at vss and no
 * branch conducts. When vdd drops, rc is pushed below vss and returns
 * through the same resistor, which re-arms the block.
+*
+* A later rise of vdd recharges node s of the mirror, and that charge reaches
+* the load 32 times over. The rise detector therefore pulls rc back to vdd
+* after a rise of about 0.1 V, so blank and pre_n are asserted for another
+* T_b. Its reference is the leakage of an off NMOS, so it draws no more than
+* a few times the leakage of its own devices.
 
 .subckt startup blank pre_n vdd vss
 
@@ -48,6 +54,34 @@ XNBLK blank sense vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u 
 XPPRE pre_n blank vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.5/0.5 matches the pull-up
 XNPRE pre_n blank vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Rise detector
+* 10/12 gate, about 0.5 pF, ten times the other load on hp
+XCH vdd hp vdd vdd sg13_hv_pmos w=10u l=12u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 1/1 diode bleeds hp slowly, so a slow rise still adds up
+XMK hp hp vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 16/1 sinks nanoamperes once hp is 0.2 V up
+XMT trig hp vss vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Trip reference
+* 8/1 held off, so its leakage is half that of XMT at rest
+XMR ref vss vss vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 1/1 diode of the reference mirror
+XPD ref ref vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 8/1 holds trig up with four times the rest leakage of XMT, which puts the
+* trip about 0.08 V above vss on hp
+XPU trig ref vdd vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Detector reset while blank is asserted
+* 0.3/1 restores trig against XMT, so the blanking time runs from here
+XPRST trig pre_n vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/1 empties hp, so the detector starts from zero after each blanking
+XNCLR hp blank vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Timer restart
+* 0.5/2 lifts rc past the upper threshold of the Schmitt stage within about
+* 2 us against XRTIM, and adds little leakage into rc at rest
+XMSET rc trig vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire load estimates
 * They also keep the regenerative edge of the stage within what the

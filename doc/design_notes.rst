@@ -157,22 +157,33 @@ Level shifter default
    shifters the inverted code (code_n), so the state with vdd_core absent
    steers every group to s.
 
-Open: supply step
-~~~~~~~~~~~~~~~~~
+Supply step
+~~~~~~~~~~~
 
-A vdd step of 0.3 V in 10 µs at code 7 and 140 °C drives out from 0.50 V to
-1.98 V and the flag rises (``supply_step`` bench, tt). Of the 12 cases (0.3
+A vdd step of 0.3 V in 10 µs at code 7 and 140 °C drove out from 0.50 V to
+1.98 V and raised the flag (``supply_step`` bench, tt). Of the 12 cases (0.3
 and 0.6 V from 3.0 V, 125 and 140 °C, three corners) only the 0.3 V step at
-125 °C stays quiet, at every corner. The charge C_s times the step must reach
-s, and through the mirror input it is multiplied by 32.
+125 °C stayed quiet. The charge C_s times the step must reach s, and through
+the mirror input it is multiplied by 32.
 
-Attempt 1 was analysis. A capacitor from vdd to s only spreads the same
-charge over a longer time, and at 30 mV of remaining stack disturbance the
-mirrored current still rises by 28 %, which needs a capacitor 50 times C_s
-for a 0.6 V step. A PMOS from vdd to s whose gate lags vdd gets only the step
-as gate drive, and sized to carry the charge its off leakage exceeds the
-unit current. A charge pump from vdd through a capacitor and a PMOS diode
-into s was simulated (cap_cmim of 3.75 pF, 20/0.5 diode): the peak fell by
-half at 140 °C, and the diode's junction leakage cut the settled current by
-a third at 125 °C. The row ``supply_step_quiet`` stays in
-``signoff/pending``.
+A capacitor from vdd to s only spreads the same charge over a longer time,
+and a PMOS from vdd to s whose gate lags vdd gets only the step as gate
+drive. A charge pump from vdd through a capacitor and a PMOS diode into s
+(cap_cmim of 3.75 pF, 20/0.5 diode) halved the peak at 140 °C, and the
+diode's junction leakage cut the settled current by a third at 125 °C.
+
+The fix is a rise detector in the start-up block. Node hp follows vdd through
+a gate capacitor and bleeds away through a diode-connected NMOS. A rise of
+about 0.08 V pulls a node below a reference made from the leakage of an off
+NMOS, and that node pulls the timing node back to vdd, so blank and pre_n are
+asserted for another T_b. All 12 cases now keep the flag below 30 µV. The
+closest is the slow corner at 140 °C with a 0.3 V step, where out peaks at
+1.28 V, just under VTH+ there.
+
+The bench had a fault of its own. At 140 °C the settled Schmitt input lies
+between VTH- and VTH+, and the operating point settled with the flag high.
+The bench now starts the Schmitt trigger in its low state, as blanking
+leaves it, and refuses the run if the flag is high before the step.
+
+Note that a step also clears a legitimate flag. At 160 °C the flag is low for
+about 330 µs after a 0.3 or 0.6 V step, while out climbs back from the reset.

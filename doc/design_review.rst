@@ -130,9 +130,11 @@ Second review
        out from 0.50 V to 1.98 V and the flag rises. Only the 0.3 V step at
        125 °C stays quiet.
      - High
-     - Not fixed yet. See doc/design_notes.rst.
+     - A rise detector in the start-up block asserts blank and pre_n again
+       for T_b after any rise of about 0.08 V, so s recharges through the
+       precharge stack with the Schmitt input held low.
      - Own row ``supply_step_quiet`` (0.3 and 0.6 V steps at 125 and
-       140 °C), listed in ``signoff/pending``.
+       140 °C) at every corner.
    * - 2
      - A six-transistor Schmitt trigger's VTH+ follows vdd, so a die trimmed
        at 3.0 V and used at 3.6 V trips outside 150 ±3 °C.
