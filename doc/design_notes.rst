@@ -137,7 +137,10 @@ Transients stalling at the blanking edge
    so every run uses the trapezoidal method. The search transient prints
    every 200 ns and, if ngspice still stops with "timestep too small", the
    trim bench runs it again with a print step of 150 ns and then 250 ns and
-   says so in its log.
+   says so in its log. The last stalls, on the supply node as blank fell,
+   went away once the benches gave vdd the host chip's rail decoupling
+   (100 pF behind the 100 Ω source, 10 ns, far below the 10 µs ramps and
+   steps).
 
 d_cosim outside a transient
    d_cosim gives no outputs in an operating point or a DC sweep, and its
