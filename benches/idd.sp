@@ -31,7 +31,26 @@ creplica replica_flag 0 1p
 * start from the power-up ramp, because the operating point does not
 * converge at 27 degC, and run until the sense node has settled
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out
-tran 1u 20m uic
+* The first try uses ngspice's own largest step, a fiftieth of the run. At
+* some corners the solver stops on a too-small time step at the blanking
+* edge, and a smaller largest step then passes it.
+set finished = 0
+foreach tmax 400u 5u 2u
+  if $finished eq 0
+    reset
+    tran 1u 20m 0 $tmax uic
+    let tend = time[length(time) - 1]
+    if tend ge 19.99m
+      set finished = 1
+    else
+      echo "NOTE: the transient stopped at $&tend s with a largest step of $tmax s"
+    end
+  end
+end
+if $finished eq 0
+  echo "ERROR: the transient stopped early at every largest step tried"
+  quit 1
+end
 let last = length(time) - 1
 if v(flag)[last] gt 0.1
   echo "ERROR: the flag is not low at the end of the transient"

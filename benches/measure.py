@@ -71,11 +71,19 @@ def glitches(y, level, rising, hold):
 
 
 HOLD = 8
+# temperature sweeps of the trim and midcode benches, in degC
+UP = (115, 200)
+DOWN = (200, 115)
 
 
-def trip_point(table, supply, rising, signal="v(flag)", path="sweep"):
-    """Temperature at which the flag passes half the supply and stays past it."""
+def trip_point(table, supply, rising, signal="v(flag)", path="sweep", span=None):
+    """Temperature at which the flag passes half the supply and stays past it.
+    With span=(first, last), the sweep must run from first to last, so that a
+    sweep that the solver aborted part way gives no figure."""
     temperature = column(table, "temp-sweep", path)
+    if span is not None and not (abs(temperature[0] - span[0]) < 1e-6 and abs(temperature[-1] - span[1]) < 1e-6):
+        raise MeasureError(f"{path}: the sweep runs from {temperature[0]:g} to {temperature[-1]:g} degC, "
+                           f"not from {span[0]:g} to {span[1]:g} (aborted by the solver?)")
     flag = column(table, signal, path)
     start, end = flag[0], flag[-1]
     if rising and not (start < 0.1 * supply and end > 0.9 * supply):
@@ -144,12 +152,12 @@ def trim(folder, log="run.log"):
 
     up = read_table(f"{folder}/up.dat")
     down = read_table(f"{folder}/down.dat")
-    rise = trip_point(up, supply, True, path="up.dat")
-    fall = trip_point(down, supply, False, path="down.dat")
+    rise = trip_point(up, supply, True, path="up.dat", span=UP)
+    fall = trip_point(down, supply, False, path="down.dat", span=DOWN)
     figures.update(trip_rise_c=rise, trip_fall_c=fall, hyst_c=rise - fall,
                    dc_glitches=sweep_glitches(up, supply, True) + sweep_glitches(down, supply, False))
     for name, sweep, level in (("trip_rise_3v0_c", "up_3v0.dat", 3.0), ("trip_rise_3v6_c", "up_3v6.dat", 3.6)):
-        figures[name] = trip_point(read_table(f"{folder}/{sweep}"), level, True, path=sweep)
+        figures[name] = trip_point(read_table(f"{folder}/{sweep}"), level, True, path=sweep, span=UP)
     for name, sweep in (("trip_rise_next_c", "up_next.dat"), ("trip_rise_previous_c", "up_previous.dat")):
         try:
             table = read_table(f"{folder}/{sweep}")
@@ -157,7 +165,7 @@ def trim(folder, log="run.log"):
             if (name == "trip_rise_next_c" and code_out == 31) or (name == "trip_rise_previous_c" and code_out == 0):
                 continue
             raise
-        figures[name] = trip_point(table, supply, True, path=sweep)
+        figures[name] = trip_point(table, supply, True, path=sweep, span=UP)
     return figures, failures
 
 
@@ -167,7 +175,7 @@ def codes(folder):
     figures = {"dc_glitches": 0}
     for code in (0, 31):
         table = read_table(f"{folder}/code{code}.dat")
-        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat")
+        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat", span=(115, 210))
         figures["dc_glitches"] += sweep_glitches(table, supply, True)
     return figures, []
 
@@ -176,7 +184,7 @@ def midcode(folder):
     values = read_values(f"{folder}/run.log")
     supply = need(values, "vdd_v")
     table = read_table(f"{folder}/up.dat")
-    return {"trip_rise_c": trip_point(table, supply, True, path="up.dat"),
+    return {"trip_rise_c": trip_point(table, supply, True, path="up.dat", span=UP),
             "dc_glitches": sweep_glitches(table, supply, True)}, []
 
 

@@ -142,6 +142,22 @@ Transients stalling at the blanking edge
    (100 pF behind the 100 Ω source, 10 ns, far below the 10 µs ramps and
    steps).
 
+Solver stops after the rise detector was added
+   With the rise detector in the start-up block, the sign-off run at tt
+   stopped twice. The codes bench's sweep at code 0 stopped at 116.75 °C with
+   "timestep too small" on vdd, and the idd bench's 20 ms transient at
+   125 °C stopped at 80 µs, as the start-up stage flipped and blank fell. A
+   stopped sweep or transient gives no figure: the bench fails. Both were
+   solver limits, not circuit faults: the sweep passed with 500 Newton
+   iterations per point (itl2, default 50), and the transient passed on a
+   retry, with the same current (19.82 nA, schematic, the idd bench at tt
+   and 125 °C run by hand with each largest step) as a run with a 5 µs
+   largest step. Every run now sets itl2=500, and the idd bench tries the transient
+   with ngspice's own largest step, then 5 µs, then 2 µs, and fails if all
+   three stop early. The sweep reading also refuses a sweep that does not
+   reach its last temperature, so that a sweep stopped after the trip can
+   no longer give a figure.
+
 d_cosim outside a transient
    d_cosim gives no outputs in an operating point or a DC sweep, and its
    Icarus image runs once in an ngspice process. The trim bench therefore

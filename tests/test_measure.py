@@ -83,6 +83,15 @@ class TripPoint(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.trip_point(measure.read_table(path), 3.3, True)
 
+    def test_sweep_aborted_after_the_trip_is_refused(self):
+        up = [115 + 0.25 * index for index in range(261)]
+        path = os.path.join(self.folder, "up.dat")
+        write_sweep(path, up, step(up, 151.0, 3.3, True))
+        table = measure.read_table(path)
+        self.assertAlmostEqual(measure.trip_point(table, 3.3, True), 150.875, places=6)
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_point(table, 3.3, True, span=measure.UP)
+
     def test_garbled_file_fails(self):
         shutil.copy(os.path.join(CASES, "garbled_sweep.dat"), self.folder)
         with self.assertRaises(measure.MeasureError):
@@ -113,7 +122,7 @@ class Decode(unittest.TestCase):
 class TrimBench(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
-        temperatures = [100 + 0.25 * index for index in range(401)]
+        temperatures = [115 + 0.25 * index for index in range(341)]
         for name, edge, supply in (("up", 151.2, 3.3), ("up_3v0", 150.8, 3.0), ("up_3v6", 151.5, 3.6),
                                    ("up_next", 149.9, 3.3), ("up_previous", 152.4, 3.3)):
             write_sweep(os.path.join(self.folder, f"{name}.dat"), temperatures, step(temperatures, edge, supply, True))
