@@ -4,12 +4,7 @@ Gunlek supply current with the flag low
 
 * supplies, vdd ramped in 10 us through 100 ohm
 vsupply vdd_source 0 pwl(0 0 10u {vdd})
-rsupply vdd_source vdd 100
-* rail decoupling of the host chip, 10 ns with the source resistance
-crail vdd 0 100p
-vcore core_source 0 {vdd_core}
-rcore core_source vdd_core 100
-crail_core vdd_core 0 10p
+.include "$ROOT/benches/rails.cir"
 
 * detector with the code that the logic gives with trim_en low (code_in 16).
 * The logic is not co-simulated here, because at an idle clock it is a

@@ -71,9 +71,11 @@ def glitches(y, level, rising, hold):
 
 
 HOLD = 8
-# temperature sweeps of the trim and midcode benches, in degC
+# temperature sweeps, in degC: the trim and midcode benches sweep UP (and
+# the trim bench DOWN), the codes bench CODES
 UP = (115, 200)
 DOWN = (200, 115)
+CODES = (115, 210)
 
 
 def trip_point(table, supply, rising, signal="v(flag)", path="sweep", span=None):
@@ -175,7 +177,7 @@ def codes(folder):
     figures = {"dc_glitches": 0}
     for code in (0, 31):
         table = read_table(f"{folder}/code{code}.dat")
-        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat", span=(115, 210))
+        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat", span=CODES)
         figures["dc_glitches"] += sweep_glitches(table, supply, True)
     return figures, []
 

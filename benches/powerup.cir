@@ -2,12 +2,7 @@
 
 * supplies
 vsupply vdd_source 0 pwl(0 0 10u {vdd})
-rsupply vdd_source vdd 100
-* rail decoupling of the host chip, 10 ns with the source resistance
-crail vdd 0 100p
-vcore core_source 0 {vdd_core}
-rcore core_source vdd_core 100
-crail_core vdd_core 0 10p
+.include "$ROOT/benches/rails.cir"
 
 * detector, flag loaded as specified
 xdut vdd vdd_core 0 code_n4 code_n3 code_n2 code_n1 code_n0 trial_rst flag flag_core gunlek

@@ -4,12 +4,7 @@ Gunlek supply step with the flag low
 
 * vdd settles at 3.0 V, then rises by step_v in 10 us through 100 ohm
 vsupply vdd_source 0 pwl(0 3.0 100u 3.0 110u {3.0 + step_v})
-rsupply vdd_source vdd 100
-* rail decoupling of the host chip, 10 ns with the source resistance
-crail vdd 0 100p
-vcore core_source 0 {vdd_core}
-rcore core_source vdd_core 100
-crail_core vdd_core 0 10p
+.include "$ROOT/benches/rails.cir"
 
 * detector at the typical trimmed code
 .param code=7

@@ -11,7 +11,8 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open input file|failed to load|meas.* failed!", re.M)
-SWEEP = "dc temp 115 200 0.25"
+SWEEP = f"dc temp {measure.UP[0]} {measure.UP[1]} 0.25"
+DOWN_SWEEP = f"dc temp {measure.DOWN[0]} {measure.DOWN[1]} -0.25"
 
 # Print steps of the search transient. ngspice sometimes stops with
 # "timestep too small" where a zero-biased rhigh meets a logic edge, and
@@ -29,7 +30,7 @@ save flag vdd_source
 wrdata up.dat v(flag)
 let nominal = v(vdd_source)[0]
 set nominal = "$&nominal"
-dc temp 200 115 -0.25
+{down}
 wrdata down.dat v(flag)
 
 * up at both ends of the supply range
@@ -77,7 +78,9 @@ def run(folder, name, text):
     with open(path, "w") as handle:
         handle.write(text)
     print(f"trim: running {name}.sp", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    # ROOT lets ngspice resolve $ROOT in the includes of included files
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "ROOT": ROOT})
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -127,7 +130,7 @@ def main():
         for part in ("supplies.cir", "code_drive.cir"):
             with open(os.path.join(ROOT, "benches", part)) as handle:
                 drive += handle.read()
-        control = SWEEP_CONTROL.format(sweep=SWEEP, neighbours=neighbours)
+        control = SWEEP_CONTROL.format(sweep=SWEEP, down=DOWN_SWEEP, neighbours=neighbours)
         run(folder, "sweep", deck("Gunlek trim sweeps", drive + control, code=code))
 
         figures, failures = measure.trim(folder, "search.log")
