@@ -29,8 +29,9 @@ rb0 sb0 selb0 10k
 vpre pre_n vdd 0
 
 * sense chain, with ammeters between the blocks
-xdac dac_s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
+xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
 vis s dac_s 0
+vid d dac_d 0
 xmir vdd s d mir_out pre_n mirror
 vio mir_out out 0
 xload out 0 rload
@@ -91,5 +92,24 @@ let value = cdac * 1e12
 echo "cs_dac_150_pf = $&value"
 let value = cs / real(y) * 1e6
 echo "tau_s_150_us = $&value"
+
+* dump bias and off-switch current at the codes that bound the search
+* The off-switch current is what s passes to the dump side beyond its own
+* units' share, with the unit current taken from all 33 units.
+foreach number 0 8 16 31
+  alterparam code = $number
+  reset
+  op
+  let offset = (v(s) - v(d)) * 1e3
+  echo "s_minus_d_code{$number}_mv = $&offset"
+  let units_on_s = 2 + $number
+  let share = (vis#branch + vid#branch) * units_on_s / 33
+  let value = (vis#branch - share) * 1e12
+  echo "off_current_code{$number}_pa = $&value"
+  if $number eq 8
+    let value = abs(offset)
+    echo "dump_offset_code8_mv = $&value"
+  end
+end
 .endc
 .end

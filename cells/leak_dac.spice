@@ -1,8 +1,10 @@
 * leak_dac: leakage unit array
 
 * Each unit is an sg13_hv_nmos held off (gate and body on vss) with source and
-* drain joined, so only its n+ junctions leak. Units on d keep the same reverse
-* bias as those on s, so a group that moves between them needs no recharge.
+* drain joined, so only its n+ junctions leak. The mirror's replica stack
+* holds d at the bias of s at code 8, within a few mV. Away from it d drifts,
+* by about 0.13 V at code 0 and -0.09 V at code 16 at 150 degC, and a group
+* that moves between s and d is recharged through the mirror input.
 .subckt leak_dac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
 
 * fixed base, two units on s

@@ -9,7 +9,10 @@
 xi vdd m1 s mirror_diode_stack
 
 * replica stack, holds d at the bias of s and is not mirrored
-xr vdd md d mirror_diode_stack
+* d carries 31 - code units against 2 + code on s, so the replica is 2.3 times
+* the input stack and matches the current density at code 8, next to the
+* trimmed codes 6 to 9
+xr vdd md d mirror_replica_stack
 
 * precharge stack, an output stack 15 times the input stack that feeds s
 * itself, so it takes 15/16 of the start-up current. Its upper node is held
@@ -69,6 +72,13 @@ xo31 vdd m1 s out mirror_out
 x1 m m vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x2 n n m vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends mirror_diode_stack
+
+* replica of the input stack for d
+.subckt mirror_replica_stack vdd m n
+* 2.3/4, the ratio of 23 units on d to 10 on s at code 8
+x1 m m vdd vdd sg13_hv_pmos w=2.3u l=4u as=0.78p ad=0.78p ps=5.28u pd=5.28u
+x2 n n m vdd sg13_hv_pmos w=2.3u l=4u as=0.78p ad=0.78p ps=5.28u pd=5.28u
+.ends mirror_replica_stack
 
 * one output stack
 .subckt mirror_out vdd m c out
