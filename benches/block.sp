@@ -93,12 +93,14 @@ echo "cs_dac_150_pf = $&value"
 let value = cs / real(y) * 1e6
 echo "tau_s_150_us = $&value"
 
-* dump bias and off-switch current at the codes that bound the search
+* dump bias and off-switch current at the codes that bound the search, and
+* tau_s at code 0, the slowest code that the search applies
 * The off-switch current is what s passes to the dump side beyond its own
 * units' share, with the unit current taken from all 33 units.
 foreach number 0 8 16 31
   alterparam code = $number
   reset
+  set temp = 150
   op
   let offset = (v(s) - v(d)) * 1e3
   echo "s_minus_d_code{$number}_mv = $&offset"
@@ -109,6 +111,12 @@ foreach number 0 8 16 31
   if $number eq 8
     let value = abs(offset)
     echo "dump_offset_code8_mv = $&value"
+  end
+  if $number eq 0
+    ac lin 1 10 10
+    let y = 1 / v(s)
+    let value = imag(y) / (2 * pi * 10) / real(y) * 1e6
+    echo "tau_s_code0_us = $&value"
   end
 end
 .endc

@@ -107,7 +107,7 @@ def main():
         search_deck = deck("Gunlek trim search", search)
         for step in PRINT_STEPS:
             try:
-                run(folder, "search", search_deck.replace("tran 200n 7.9m", f"tran {step} 7.9m"))
+                run(folder, "search", search_deck.replace("tran 200n 15.6m", f"tran {step} 15.6m"))
                 break
             except measure.MeasureError as error:
                 if "Timestep too small" not in str(error) or step == PRINT_STEPS[-1]:

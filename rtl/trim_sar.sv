@@ -3,8 +3,8 @@
 `timescale 1ns / 1ns
 
 module trim_sar #(
-    parameter int TRIAL_CYCLES  = 128,
-    parameter int WINDOW_CYCLES = 112
+    parameter int TRIAL_CYCLES  = 256,
+    parameter int WINDOW_CYCLES = 240
 ) (
     input  logic       clk,
     input  logic       rst_n,

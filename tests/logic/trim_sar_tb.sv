@@ -4,8 +4,8 @@
 
 module trim_sar_tb;
 
-    localparam int  TRIAL_CYCLES  = 128;
-    localparam int  WINDOW_CYCLES = 112;
+    localparam int  TRIAL_CYCLES  = 256;
+    localparam int  WINDOW_CYCLES = 240;
     localparam int  SEARCH_CYCLES = 6 * TRIAL_CYCLES;
     localparam time CLOCK_PERIOD  = 10_000;
     localparam time FLAG_DELAY    = 3_217;
