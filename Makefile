@@ -5,6 +5,7 @@ BENCH ?= trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
+include mk/rules.mk
 
 .PHONY: all trim sim signoff test lock clean
 

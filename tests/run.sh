@@ -11,6 +11,11 @@ signoff lock
 echo "== measurements"
 python3 tests/test_measure.py -v
 
+# Run the layout rule tests
+echo "== layout rules"
+: "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
+"$PYTHON_EXE" tests/test_rules.py -v
+
 # Run the trim search's Icarus tests
 echo "== trim search logic"
 bash tests/logic/run.sh
