@@ -10,16 +10,16 @@ set wr_singlescale
 set wr_vecnames
 save flag vdd_source
 
-* sweep up at code 0, from 115 to 210 degC
-dc temp 115 210 0.25
+* sweep up at code 0, from 130 to 215 degC
+dc temp 130 215 0.25
 wrdata code0.dat v(flag)
 let supply = v(vdd_source)[0]
 echo "vdd_v = $&supply"
 
-* sweep up at code 31
+* sweep up at code 31, from 95 to 170 degC
 alterparam code = 31
 reset
-dc temp 115 210 0.25
+dc temp 95 170 0.25
 wrdata code31.dat v(flag)
 .endc
 .end

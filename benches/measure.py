@@ -72,10 +72,11 @@ def glitches(y, level, rising, hold):
 
 HOLD = 8
 # temperature sweeps, in degC: the trim and midcode benches sweep UP (and
-# the trim bench DOWN), the codes bench CODES
+# the trim bench DOWN), the codes bench CODE0 and CODE31
 UP = (115, 200)
 DOWN = (200, 115)
-CODES = (115, 210)
+CODE0 = (130, 215)
+CODE31 = (95, 170)
 
 
 def trip_point(table, supply, rising, signal="v(flag)", path="sweep", span=None):
@@ -175,9 +176,9 @@ def codes(folder):
     values = read_values(f"{folder}/run.log")
     supply = need(values, "vdd_v")
     figures = {"dc_glitches": 0}
-    for code in (0, 31):
+    for code, span in ((0, CODE0), (31, CODE31)):
         table = read_table(f"{folder}/code{code}.dat")
-        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat", span=CODES)
+        figures[f"trip_rise_code{code}_c"] = trip_point(table, supply, True, path=f"code{code}.dat", span=span)
         figures["dc_glitches"] += sweep_glitches(table, supply, True)
     return figures, []
 
