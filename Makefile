@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
 include mk/rules.mk
+include mk/runs.mk
 
 .PHONY: all trim sim signoff test lock clean
 

@@ -26,24 +26,13 @@ creplica replica_flag 0 1p
 * start from the power-up ramp, because the operating point does not
 * converge at 27 degC, and run until the sense node has settled
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out
-* The first try uses ngspice's own largest step, a fiftieth of the run. At
-* some corners the solver stops on a too-small time step at the blanking
-* edge, and a smaller largest step then passes it.
-set finished = 0
-foreach tmax 400u 5u 2u
-  if $finished eq 0
-    reset
-    tran 1u 20m 0 $tmax uic
-    let tend = time[length(time) - 1]
-    if tend ge 19.99m
-      set finished = 1
-    else
-      echo "NOTE: the transient stopped at $&tend s with a largest step of $tmax s"
-    end
-  end
-end
-if $finished eq 0
-  echo "ERROR: the transient stopped early at every largest step tried"
+* A largest step of 2 us carries the transient past the blanking edge, where
+* a larger one stops on a too-small time step at some temperatures, and
+* signoff voids a run after any ngspice error, so a retry cannot help.
+tran 1u 20m 0 2u uic
+let tend = time[length(time) - 1]
+if tend lt 19.99m
+  echo "ERROR: the transient stopped early at $&tend s"
   quit 1
 end
 let last = length(time) - 1

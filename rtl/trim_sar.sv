@@ -4,7 +4,7 @@
 
 module trim_sar #(
     parameter int TRIAL_CYCLES  = 256,
-    parameter int WINDOW_CYCLES = 240
+    parameter int WINDOW_CYCLES = 224
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,0 +1,58 @@
+# Long runs outside CI, whose results are recorded in doc/design_notes.rst
+
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_3v0 ff_wcs_3v0 ss_bcs_3v6
+CROSSING_BENCHES := block schmitt startup powerup
+CODE_CROSSINGS := ff_wcs_3v0 ss_bcs_3v6
+MISMATCH_CORNERS := tt slow fast
+MISMATCH_SAMPLES := 100
+TRIM_SAMPLES := 5
+
+# Run each block's shortest bench once at every crossing, and the codes bench
+# at the crossings of passives against transistors
+.PHONY: crossings
+crossings: build/trim_sar_cosim.vvp
+	@mkdir -p build/crossings
+	@rm -f build/crossings/summary.txt build/crossings/failed.txt
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner" >> build/crossings/failed.txt; \
+	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log >> build/crossings/summary.txt \
+	      || echo "$$bench $$corner: no figures" >> build/crossings/summary.txt; \
+	  done; \
+	done
+	@for corner in $(CODE_CROSSINGS); do \
+	  echo "crossings: codes at $$corner"; \
+	  signoff sim $(CROSSINGS) codes --corner $$corner --out build/crossings/codes.$$corner \
+	    > build/crossings/codes.$$corner.log 2>&1 || echo "codes at $$corner" >> build/crossings/failed.txt; \
+	  grep -E "^codes " build/crossings/codes.$$corner.log >> build/crossings/summary.txt \
+	    || echo "codes $$corner: no figures" >> build/crossings/summary.txt; \
+	done
+	@cat build/crossings/summary.txt
+	@! test -s build/crossings/failed.txt || { echo "crossings: runs that failed:"; cat build/crossings/failed.txt; exit 1; }
+
+# Run the midcode and codes benches over mismatch at every corner, and the
+# trim bench on a few mismatched dies at tt
+.PHONY: mismatch
+mismatch: build/trim_sar_cosim.vvp
+	@mkdir -p build/mismatch
+	@rm -f build/mismatch/summary.txt build/mismatch/failed.txt
+	@for corner in $(MISMATCH_CORNERS); do \
+	  for bench in midcode codes; do \
+	    echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	    signoff sim signoff/gunlek.toml $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	      --out build/mismatch/$$bench.$$corner > build/mismatch/$$bench.$$corner.log 2>&1 \
+	      || echo "$$bench at $$corner" >> build/mismatch/failed.txt; \
+	    grep -E "^$$bench " build/mismatch/$$bench.$$corner.log >> build/mismatch/summary.txt \
+	      || echo "$$bench $$corner: no figures" >> build/mismatch/summary.txt; \
+	  done; \
+	done
+	@echo "mismatch: trim at tt, $(TRIM_SAMPLES) samples"
+	@signoff sim signoff/gunlek.toml trim --corner tt --samples $(TRIM_SAMPLES) \
+	  --out build/mismatch/trim.tt > build/mismatch/trim.tt.log 2>&1 || echo "trim at tt" >> build/mismatch/failed.txt
+	@grep -E "^trim " build/mismatch/trim.tt.log >> build/mismatch/summary.txt \
+	  || echo "trim tt: no figures" >> build/mismatch/summary.txt
+	@cat build/mismatch/summary.txt
+	@! test -s build/mismatch/failed.txt || { echo "mismatch: runs that failed:"; cat build/mismatch/failed.txt; exit 1; }
