@@ -5,10 +5,11 @@ BENCH ?= trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all trim sim signoff test lock clean
 
-all: build/trim_sar_cosim.vvp
+all: build/trim_sar_cosim.vvp gds
 
 # Run the trim search at one corner and show the code and trip point
 trim: build/trim_sar_cosim.vvp
@@ -20,7 +21,7 @@ sim: build/trim_sar_cosim.vvp
 	signoff sim signoff/gunlek.toml $(BENCH) --corner $(CORNER)
 
 # Run the whole sign-off on every configuration
-signoff: build/trim_sar_cosim.vvp
+signoff: build/trim_sar_cosim.vvp gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -25,12 +25,6 @@ xp2 p2 s p1 vdd sg13_hv_pmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xp3 p3 pre_n p2 vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp4 s pre_n p3 vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire load estimates on the precharge nodes, which float while the
-* switches turn off
-cw_p1 p1 vdd 2f
-cw_p2 p2 vdd 2f
-cw_p3 p3 vdd 2f
-
 * output stacks, 32 copies of the input stack
 xo0 vdd m1 s out mirror_out
 xo1 vdd m1 s out mirror_out

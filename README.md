@@ -116,6 +116,7 @@ Both commands build what they need into `build/` first. Other targets:
 | Target | What it does |
 |---|---|
 | `make sim BENCH=codes CORNER=slow` | One bench at one corner through `signoff sim` |
+| `make gds` | Draws leak_dac and mirror into `build/gds/` and their pictures into `doc/` |
 | `make signoff` | The whole sign-off on every configuration in `signoff/`, then the pending list |
 | `make lock` | Compares `signoff/gunlek.limits.toml` with the locked limits |
 
