@@ -65,11 +65,12 @@ xd4 g4 selb4 sel4 d vdd vss leak_dac_switch
 
 * one leakage unit
 .subckt leak_dac_unit n vss
-* 10/0.5 with combed source and drain of 100 um2 and 300 um of edge each. The
-* edge junction leaks with a lower activation energy than the area, which
-* flattens the slope of ln(I_u R_L) from 0.077 to 0.068 /K at 150 degC and
-* widens the trim span. The unit still leaks about 140 pA at 150 degC.
-xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=100p ad=100p ps=300u pd=300u
+* 10/0.5 with a combed source and drain, each 100 um2 with 322 um of edge
+* (a 1 um spine and eleven 0.6 x 13.64 um teeth). The edge junction leaks with
+* a lower activation energy than the area, which flattens the slope of
+* ln(I_u R_L) from 0.077 to 0.068 /K at 150 degC and widens the trim span. The
+* unit still leaks about 140 pA at 150 degC.
+xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=100p ad=100p ps=322u pd=322u
 .ends leak_dac_unit
 
 * one group switch
