@@ -123,10 +123,18 @@ class Kit:
 # Leakage units
 
 UNIT_WIDTH = 10.0
-DIFFUSION = 12.5
+SPINE = 1.0
+TOOTH_WIDTH = 0.6
+TOOTH_SPACE = 0.34
+
+# Make the first, middle and last teeth 5 nm longer than the rest. The eleven then add
+# up to exactly 150 um on the 5 nm grid, and each side to 100 um2 and 322 um of edge.
+TEETH = [13.64 if n in (0, 5, 10) else 13.635 for n in range(11)]
+
+DIFFUSION = SPINE + max(TEETH)
 GATE = 0.5
 UNIT_LENGTH = 2 * DIFFUSION + GATE
-PITCH_X = 26.5
+PITCH_X = UNIT_LENGTH + 1.0
 PITCH_Y = 12.5
 COLUMNS = 9
 ROWS = 7
@@ -134,11 +142,17 @@ STRAP_Y = (0.45, 9.71)
 
 
 def leak_unit(layout):
-    """sg13_hv_nmos 10/0.5 with 10 x 12.5 um source and drain, joined over the gate and with the gate tied down."""
+    """sg13_hv_nmos 10/0.5 with a combed source and drain, joined over the gate and with the gate tied down."""
     unit = Sheet(layout, "leak_unit")
     gate_left, gate_right = DIFFUSION, DIFFUSION + GATE
-    unit.rect("activ", 0, 0, UNIT_LENGTH, UNIT_WIDTH)
     unit.rect("poly", gate_left, -0.6, gate_right, UNIT_WIDTH + 0.18)
+
+    # Draw both spines with the channel, then the teeth away from the gate
+    unit.rect("activ", gate_left - SPINE, 0, gate_right + SPINE, UNIT_WIDTH)
+    for n, length in enumerate(TEETH):
+        bottom = n * (TOOTH_WIDTH + TOOTH_SPACE)
+        unit.rect("activ", gate_left - SPINE - length, bottom, gate_left - SPINE, bottom + TOOTH_WIDTH)
+        unit.rect("activ", gate_right + SPINE, bottom, gate_right + SPINE + length, bottom + TOOTH_WIDTH)
 
     # Contact the source and drain next to the gate
     for x in (gate_left - 0.11 - 0.08, gate_right + 0.11 + 0.08):
@@ -173,7 +187,7 @@ CORE = [
 
 # Tracks over each core row, in um above the row, and the trunks right of the array
 TRACKS = {"g4": 1.2, "g2": 2.5, "s": 3.8, "g0": 5.1, "d": 6.4, "g1": 7.7, "g3": 9.0}
-BUNDLE_X = 244.0
+BUNDLE_X = (COLUMNS - 1) * PITCH_X + UNIT_LENGTH + 6.5
 TRUNKS = {"s": -3.0, "g4": -2.0, "g2": -1.0, "g0": 0.0, "g1": 1.0, "g3": 2.0, "d": 3.0, "vdd": 4.5}
 
 # Switch pairs by group, three below the tracks and two above them
