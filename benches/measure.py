@@ -191,7 +191,25 @@ def midcode(folder):
             "dc_glitches": sweep_glitches(table, supply, True)}, []
 
 
-BENCHES = {"codes": codes, "midcode": midcode}
+def solver_failures(path):
+    """Operating points that ngspice gave up on. Such an op still leaves a
+    plot of its last iterate and raises no error, so its values must not be
+    read."""
+    try:
+        with open(path) as handle:
+            return sum(1 for line in handle if "source stepping failed" in line)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+
+
+def block(folder):
+    failed = solver_failures(f"{folder}/run.log")
+    if failed:
+        raise MeasureError(f"run.log: {failed} operating points did not converge, so no figure of the deck holds")
+    return {}, []
+
+
+BENCHES = {"block": block, "codes": codes, "midcode": midcode}
 
 
 def main(arguments):

@@ -91,11 +91,31 @@ def run(folder, name, text):
     return log
 
 
+# The drawn core, which the bench must simulate as extracted
+DRAWN = ("leak_dac", "mirror")
+
+
+def missing_extractions(netlist):
+    """Drawn cells that the corner's netlist holds as schematics or not at all."""
+    with open(netlist) as handle:
+        text = handle.read()
+    return [cell for cell in DRAWN if not re.search(rf"^\* {cell}, extracted by .*\n(\*.*\n)*\.subckt {cell} ", text, re.M)]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
         print("trim: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
         return 2
+    try:
+        missing = missing_extractions(os.environ["SIGNOFF_NETLIST"])
+    except OSError as error:
+        print(f"trim: cannot read the netlist: {error}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"trim: the extracted netlist of {', '.join(missing)} is missing from {os.environ['SIGNOFF_NETLIST']}; "
+              "run make extract, and keep the layout and extracted keys in signoff/gunlek.toml", file=sys.stderr)
+        return 1
     if not os.path.exists(os.path.join(ROOT, "build", "trim_sar_cosim.vvp")):
         print("trim: build/trim_sar_cosim.vvp is missing (make build/trim_sar_cosim.vvp)", file=sys.stderr)
         return 1

@@ -13,3 +13,14 @@ $(LAYOUT_GDS) &: layout/draw.py
 
 layout-clean:
 	rm -rf build/gds
+
+# Extract both cells, and merge their metal joins into wires for simulation
+EXTRACTED := build/joined/leak_dac.spice build/joined/mirror.spice
+
+.PHONY: extract
+extract: $(EXTRACTED)
+
+build/joined/%.spice: build/gds/%.gds layout/join.py signoff/%.toml cells/%.spice
+	@mkdir -p build/joined
+	signoff extract signoff/$*.toml $*
+	python3 layout/join.py build/extracted/$*.spice $@

@@ -11,7 +11,7 @@ TRIM_SAMPLES := 5
 # Run each block's shortest bench once at every crossing, and the codes bench
 # at the crossings of passives against transistors
 .PHONY: crossings
-crossings: build/trim_sar_cosim.vvp
+crossings: build/trim_sar_cosim.vvp extract
 	@mkdir -p build/crossings
 	@rm -f build/crossings/summary.txt build/crossings/failed.txt
 	@for corner in $(CROSSING_CORNERS); do \
@@ -36,7 +36,7 @@ crossings: build/trim_sar_cosim.vvp
 # Run the midcode and codes benches over mismatch at every corner, and the
 # trim bench on a few mismatched dies at tt
 .PHONY: mismatch
-mismatch: build/trim_sar_cosim.vvp
+mismatch: build/trim_sar_cosim.vvp extract
 	@mkdir -p build/mismatch
 	@rm -f build/mismatch/summary.txt build/mismatch/failed.txt
 	@for corner in $(MISMATCH_CORNERS); do \
