@@ -79,12 +79,13 @@ CODE0 = (130, 215)
 CODE31 = (95, 170)
 
 
-def trip_point(table, supply, rising, signal="v(flag)", path="sweep", span=None):
+def trip_point(table, supply, rising, signal="v(flag)", path="sweep", span=None, tolerance=1e-6):
     """Temperature at which the flag passes half the supply and stays past it.
-    With span=(first, last), the sweep must run from first to last, so that a
-    sweep that the solver aborted part way gives no figure."""
+    With span=(first, last), the sweep must run from first to last, within
+    tolerance, so that a sweep that the solver aborted part way gives no
+    figure."""
     temperature = column(table, "temp-sweep", path)
-    if span is not None and not (abs(temperature[0] - span[0]) < 1e-6 and abs(temperature[-1] - span[1]) < 1e-6):
+    if span is not None and not (abs(temperature[0] - span[0]) < tolerance and abs(temperature[-1] - span[1]) < tolerance):
         raise MeasureError(f"{path}: the sweep runs from {temperature[0]:g} to {temperature[-1]:g} degC, "
                            f"not from {span[0]:g} to {span[1]:g} (aborted by the solver?)")
     flag = column(table, signal, path)
@@ -134,7 +135,18 @@ def need(values, name, path="run.log"):
     return values[name]
 
 
-def trim(folder, log="run.log"):
+FINE_STEP = 0.01
+
+
+def fine_trip(folder, name, supply, values, log):
+    """Rising trip from the fine sweep around the coarse one, over the range
+    that the sweep log gives."""
+    span = (need(values, f"{name}_fine_from_c", log), need(values, f"{name}_fine_to_c", log))
+    table = read_table(f"{folder}/{name}_fine.dat")
+    return trip_point(table, supply, True, path=f"{name}_fine.dat", span=span, tolerance=FINE_STEP / 2)
+
+
+def trim(folder, log="run.log", sweep_log="sweep.log"):
     """Figures of the trim bench from its transient values and sweeps."""
     values = read_values(f"{folder}/{log}")
     supply = need(values, "vdd_v", log)
@@ -155,20 +167,21 @@ def trim(folder, log="run.log"):
 
     up = read_table(f"{folder}/up.dat")
     down = read_table(f"{folder}/down.dat")
-    rise = trip_point(up, supply, True, path="up.dat", span=UP)
+    sweep_values = read_values(f"{folder}/{sweep_log}")
+    coarse = trip_point(up, supply, True, path="up.dat", span=UP)
+    rise = fine_trip(folder, "up", supply, sweep_values, sweep_log)
+    if abs(rise - coarse) > 0.25:
+        raise MeasureError(f"the fine sweep puts the trip at {rise:.3f} degC, the coarse one at {coarse:.3f}")
     fall = trip_point(down, supply, False, path="down.dat", span=DOWN)
-    figures.update(trip_rise_c=rise, trip_fall_c=fall, hyst_c=rise - fall,
+    figures.update(trip_rise_c=rise, trip_rise_coarse_c=coarse, trip_fall_c=fall, hyst_c=rise - fall,
                    dc_glitches=sweep_glitches(up, supply, True) + sweep_glitches(down, supply, False))
     for name, sweep, level in (("trip_rise_3v0_c", "up_3v0.dat", 3.0), ("trip_rise_3v6_c", "up_3v6.dat", 3.6)):
         figures[name] = trip_point(read_table(f"{folder}/{sweep}"), level, True, path=sweep, span=UP)
-    for name, sweep in (("trip_rise_next_c", "up_next.dat"), ("trip_rise_previous_c", "up_previous.dat")):
-        try:
-            table = read_table(f"{folder}/{sweep}")
-        except MeasureError:
-            if (name == "trip_rise_next_c" and code_out == 31) or (name == "trip_rise_previous_c" and code_out == 0):
-                continue
-            raise
-        figures[name] = trip_point(table, supply, True, path=sweep, span=UP)
+    if code_out < 31:
+        figures["trip_rise_next_c"] = fine_trip(folder, "up_next", supply, sweep_values, sweep_log)
+    if code_out > 0:
+        figures["trip_rise_previous_c"] = trip_point(read_table(f"{folder}/up_previous.dat"), supply, True,
+                                                     path="up_previous.dat", span=UP)
     return figures, failures
 
 

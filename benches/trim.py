@@ -30,6 +30,7 @@ save flag vdd_source
 wrdata up.dat v(flag)
 let nominal = v(vdd_source)[0]
 set nominal = "$&nominal"
+{fine_up}
 {down}
 wrdata down.dat v(flag)
 
@@ -52,6 +53,25 @@ alterparam code = {code}
 reset
 {sweep}
 wrdata {name}.dat v(flag)
+{fine}
+"""
+
+# The coarse sweep places the rising trip within 0.25 degC. The rows that hold
+# the search to the largest code that trips above 150 degC need it closer, so
+# the trip is swept again in steps of 0.01 degC. The sweep first runs up to
+# just below the trip, because a fresh operating point inside the hysteresis
+# band can settle in either state.
+FINE = """
+* refine the rising trip of {name}
+let half = $nominal / 2
+meas dc coarse when v(flag)=$&half rise=1
+let low = floor(coarse * 4) / 4 - 0.75
+let high = low + 1.25
+echo "{name}_fine_from_c = $&low"
+echo "{name}_fine_to_c = $&high"
+dc temp {start} $&low 0.25
+dc temp $&low $&high 0.01
+wrdata {name}_fine.dat v(flag)
 """
 
 
@@ -127,7 +147,7 @@ def main():
         search_deck = deck("Gunlek trim search", search)
         for step in PRINT_STEPS:
             try:
-                run(folder, "search", search_deck.replace("tran 200n 15.6m", f"tran {step} 15.6m"))
+                run(folder, "search", search_deck.replace("tran 200n 17.5m 0 1u", f"tran {step} 17.5m 0 1u"))
                 break
             except measure.MeasureError as error:
                 if "Timestep too small" not in str(error) or step == PRINT_STEPS[-1]:
@@ -143,14 +163,16 @@ def main():
             raise Mismatch(figures, failures)
 
         # Sweep at the code that the DAC holds, and at its neighbours
-        neighbours = "".join(NEIGHBOUR.format(code=number, name=name, sweep=SWEEP)
-                             for number, name in ((code + 1, "up_next"), (code - 1, "up_previous"))
+        neighbours = "".join(NEIGHBOUR.format(code=number, name=name, sweep=SWEEP,
+                                              fine=FINE.format(name=name, start=measure.UP[0]) if fine else "")
+                             for number, name, fine in ((code + 1, "up_next", True), (code - 1, "up_previous", False))
                              if 0 <= number <= 31)
         drive = ""
         for part in ("supplies.cir", "code_drive.cir"):
             with open(os.path.join(ROOT, "benches", part)) as handle:
                 drive += handle.read()
-        control = SWEEP_CONTROL.format(sweep=SWEEP, down=DOWN_SWEEP, neighbours=neighbours)
+        control = SWEEP_CONTROL.format(sweep=SWEEP, down=DOWN_SWEEP, neighbours=neighbours,
+                                       fine_up=FINE.format(name="up", start=measure.UP[0]))
         run(folder, "sweep", deck("Gunlek trim sweeps", drive + control, code=code))
 
         figures, failures = measure.trim(folder, "search.log")

@@ -6,12 +6,12 @@
 xdut vdd vdd_core 0 code_n4 code_n3 code_n2 code_n1 code_n0 trial_rst flag flag_core gunlek
 cflag flag 0 1p
 
-* tester: reset, trim enable, a clock of 1544 cycles, then trim enable low
+* tester: reset, trim enable, a clock of 1736 cycles, then trim enable low
 vrst rst_source 0 pwl(0 0 20u 0 20.02u {vdd_core})
 rrst rst_source rst_n 1k
-vtrim trim_source 0 pwl(0 0 40u 0 40.02u {vdd_core} 15.50m {vdd_core} 15.50002m 0)
+vtrim trim_source 0 pwl(0 0 40u 0 40.02u {vdd_core} 17.42m {vdd_core} 17.42002m 0)
 rtrim trim_source trim_en 1k
-vclk clk_source 0 pulse(0 {vdd_core} 45u 20n 20n 4.98u 10u 1544)
+vclk clk_source 0 pulse(0 {vdd_core} 45u 20n 20n 4.98u 10u 1736)
 rclk clk_source clk 1k
 
 * tester stores code_out and writes it back to code_in
@@ -32,9 +32,9 @@ rstore0 store0 code_in0 10k
 .control
 save flag done alive code_out4 code_out3 code_out2 code_out1 code_out0 trial_rst
 + vdd_source core_source xdut.out xdut.s xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
-tran 200n 15.6m
+tran 200n 17.5m 0 1u
 let last = length(time) - 1
-if time[last] lt 15.59m
+if time[last] lt 17.49m
   echo "ERROR: the transient stopped early"
   quit 1
 end

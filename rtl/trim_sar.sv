@@ -3,7 +3,7 @@
 `timescale 1ns / 1ns
 
 module trim_sar #(
-    parameter int TRIAL_CYCLES  = 256,
+    parameter int TRIAL_CYCLES  = 288,
     parameter int WINDOW_CYCLES = 224
 ) (
     input  logic       clk,

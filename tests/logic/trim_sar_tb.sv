@@ -4,7 +4,7 @@
 
 module trim_sar_tb;
 
-    localparam int  TRIAL_CYCLES  = 256;
+    localparam int  TRIAL_CYCLES  = 288;
     localparam int  WINDOW_CYCLES = 224;
     localparam int  SEARCH_CYCLES = 6 * TRIAL_CYCLES;
     localparam time CLOCK_PERIOD  = 10_000;
