@@ -67,10 +67,12 @@ let half = $nominal / 2
 meas dc coarse when v(flag)=$&half rise=1
 let low = floor(coarse * 4) / 4 - 0.75
 let high = low + 1.25
-echo "{name}_fine_from_c = $&low"
-echo "{name}_fine_to_c = $&high"
-dc temp {start} $&low 0.25
-dc temp $&low $&high 0.01
+set low = "$&low"
+set high = "$&high"
+echo "{name}_fine_from_c = $low"
+echo "{name}_fine_to_c = $high"
+dc temp {start} $low 0.25
+dc temp $low $high 0.01
 wrdata {name}_fine.dat v(flag)
 """
 
