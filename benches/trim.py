@@ -58,20 +58,19 @@ wrdata {name}.dat v(flag)
 
 # The coarse sweep places the rising trip within 0.25 degC. The rows that hold
 # the search to the largest code that trips above 150 degC need it closer, so
-# the trip is swept again in steps of 0.01 degC. The sweep first runs up to
-# just below the trip, because a fresh operating point inside the hysteresis
-# band can settle in either state.
+# the trip is swept again in steps of 0.01 degC. That sweep starts 20 degC
+# below the trip, beneath the falling trip, because a fresh operating point
+# inside the hysteresis band can settle in either state.
 FINE = """
 * refine the rising trip of {name}
 let half = $nominal / 2
 meas dc coarse when v(flag)=$&half rise=1
-let low = floor(coarse * 4) / 4 - 0.75
-let high = low + 1.25
+let low = floor(coarse * 4) / 4 - 20
+let high = low + 20.5
 set low = "$&low"
 set high = "$&high"
 echo "{name}_fine_from_c = $low"
 echo "{name}_fine_to_c = $high"
-dc temp {start} $low 0.25
 dc temp $low $high 0.01
 wrdata {name}_fine.dat v(flag)
 """
@@ -166,7 +165,7 @@ def main():
 
         # Sweep at the code that the DAC holds, and at its neighbours
         neighbours = "".join(NEIGHBOUR.format(code=number, name=name, sweep=SWEEP,
-                                              fine=FINE.format(name=name, start=measure.UP[0]) if fine else "")
+                                              fine=FINE.format(name=name) if fine else "")
                              for number, name, fine in ((code + 1, "up_next", True), (code - 1, "up_previous", False))
                              if 0 <= number <= 31)
         drive = ""
@@ -174,7 +173,7 @@ def main():
             with open(os.path.join(ROOT, "benches", part)) as handle:
                 drive += handle.read()
         control = SWEEP_CONTROL.format(sweep=SWEEP, down=DOWN_SWEEP, neighbours=neighbours,
-                                       fine_up=FINE.format(name="up", start=measure.UP[0]))
+                                       fine_up=FINE.format(name="up"))
         run(folder, "sweep", deck("Gunlek trim sweeps", drive + control, code=code))
 
         figures, failures = measure.trim(folder, "search.log")

@@ -180,16 +180,16 @@ class TrimBench(unittest.TestCase):
             write_sweep(os.path.join(self.folder, f"{name}.dat"), temperatures, step(temperatures, edge, supply, True))
         down = list(reversed(temperatures))
         write_sweep(os.path.join(self.folder, "down.dat"), down, [3.3 if t >= 139.1 else 0.0 for t in down])
-        self.write_fine("up", 150.25, 151.2)
-        self.write_fine("up_next", 148.75, 149.9)
+        self.write_fine("up", 131.0, 151.2)
+        self.write_fine("up_next", 129.5, 149.9)
 
     def write_fine(self, name, low, edge, logged_low=None):
-        temperatures = [low + 0.01 * index for index in range(126)]
+        temperatures = [low + 0.01 * index for index in range(2051)]
         write_sweep(os.path.join(self.folder, f"{name}_fine.dat"), temperatures,
                     step(temperatures, edge, 3.3, True))
         logged_low = low if logged_low is None else logged_low
         with open(os.path.join(self.folder, "sweep.log"), "a") as handle:
-            handle.write(f"{name}_fine_from_c = {logged_low}\n{name}_fine_to_c = {logged_low + 1.25}\n")
+            handle.write(f"{name}_fine_from_c = {logged_low}\n{name}_fine_to_c = {logged_low + 20.5}\n")
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -222,16 +222,16 @@ class TrimBench(unittest.TestCase):
     def test_fine_sweep_cut_short_fails(self):
         self.write_log(9, [3.3, 0, 0, 3.3, 0], 0.0)
         os.remove(os.path.join(self.folder, "sweep.log"))
-        self.write_fine("up", 150.25, 151.2, logged_low=150.0)
-        self.write_fine("up_next", 148.75, 149.9)
+        self.write_fine("up", 131.0, 151.2, logged_low=130.75)
+        self.write_fine("up_next", 129.5, 149.9)
         with self.assertRaises(measure.MeasureError):
             measure.trim(self.folder)
 
     def test_fine_sweep_far_from_coarse_fails(self):
         self.write_log(9, [3.3, 0, 0, 3.3, 0], 0.0)
         os.remove(os.path.join(self.folder, "sweep.log"))
-        self.write_fine("up", 150.25, 150.6)
-        self.write_fine("up_next", 148.75, 149.9)
+        self.write_fine("up", 131.0, 150.6)
+        self.write_fine("up_next", 129.5, 149.9)
         with self.assertRaises(measure.MeasureError):
             measure.trim(self.folder)
 
