@@ -1,15 +1,18 @@
 Design notes
 ============
 
-The figures below come from the schematic, simulated at the sign-off corners
-by ``signoff run signoff/gunlek.toml`` (the bench is named with each figure).
-Nothing is drawn or extracted yet.
+Each figure below names the run that made it. Unless it says otherwise, it
+comes from ``signoff sim signoff/gunlek.toml BENCH --corner C`` with leak_dac
+and mirror drawn and extracted (capacitance only, metal joins merged by
+``layout/join.py``), and every other block as its schematic.
 
 Measured against the plan
 -------------------------
 
 The ``block`` bench runs leak_dac, mirror and rload together at code 8
 (10 units on s) and prints the quantities that the plan estimated by hand.
+Its columns come from ``signoff sim signoff/gunlek.toml block`` at each
+corner, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +24,24 @@ The ``block`` bench runs leak_dac, mirror and rload together at code 8
      - fast
    * - Unit current at 27 °C (fA)
      - 19
-     - 84.4
-     - 71.4
-     - 94.1
+     - 392
+     - 322
+     - 439
    * - Its change with gmin and rshunt cut tenfold (%)
      - under 5
-     - 0.94
-     - 1.11
-     - 0.78
+     - 0.30
+     - 0.35
+     - 0.26
    * - Unit current at 150 °C (pA)
      - 147
-     - 147.6
-     - 143.0
-     - 152.5
+     - 144.6
+     - 136.9
+     - 152.0
    * - Slope of ln(I_u R_L), 140 to 160 °C (1/K)
      - 0.079
-     - 0.0773
-     - 0.0786
-     - 0.0762
+     - 0.0677
+     - 0.0697
+     - 0.0662
    * - R_L at 150 °C (MΩ)
      - 34
      - 27.1
@@ -46,47 +49,135 @@ The ``block`` bench runs leak_dac, mirror and rload together at code 8
      - 20.3
    * - Junction capacitance of s, 10 units (pF)
      - 1.5
-     - 1.56
-     - 1.75
-     - 1.39
+     - 1.48
+     - 1.64
+     - 1.33
    * - Total capacitance of s (pF)
      - 3
-     - 1.95
-     - 2.14
+     - 1.94
+     - 2.10
      - 1.78
-   * - τ_s at 150 °C (µs)
+   * - τ_s at 150 °C, code 8 (µs)
      - 115 to 200
-     - 199
-     - 227
-     - 174
+     - 198
+     - 229
+     - 172
+   * - τ_s at 150 °C, code 0 (µs)
+     -
+     - 391
+     - 439
+     - 353
    * - Mirror gain at 150 °C
      - 32
-     - 31.87
-     - 31.74
-     - 32.02
+     - 31.88
+     - 31.75
+     - 32.00
 
-The unit leaks four times the estimate at 27 °C, because generation and
-gate-edge terms that the hand estimate dropped dominate there. At 150 °C the
-estimate holds within 1 %. R_L is smaller than planned because the Schmitt
-trigger's VTH+ is 1.21 V instead of 1.65 V. It was sized for 9.5 units at the
-trip at 150 °C, and the search finds code 7 at tt, 6 at slow and 9 at fast.
+The unit leaks twenty times the plan's estimate at 27 °C, because its
+junctions are combs (see the trim span below) and the edge junction's
+generation current dominates there. At 150 °C the estimate holds within 2 %.
+R_L is smaller than planned because the Schmitt trigger's VTH+ is 1.21 V
+instead of 1.65 V.
 
-τ_s is 227 µs at the slow corner, so the 112-cycle reset window covers
-4.9 τ_s there. The search still finds the right code at every corner (the
-trim bench's ``trim_found_above`` and ``trim_next_below`` rows), so the trial
-stays at 128 cycles. A longer τ_s, for example from the wiring of the drawn
-array, would call for 256-cycle trials.
+Trim span and the crossings
+---------------------------
 
-Trim span
-~~~~~~~~~
+The span of the DAC is ln(33/2)/slope, and the three corners pair ss with
+wcs and ff with bcs, where the shift of the Schmitt trigger partly cancels
+the resistor's. The crossings of passives against transistors (ff with res
+and cap wcs at 3.0 V for code 0, ss with bcs at 3.6 V for code 31) do not.
+With 250 µm² rectangular units (slope 0.077 /K) the codes bench gave code 0
+at 165.1 °C and code 31 at 139.9 °C there (schematic, ``signoff sim
+crossings/crossings.toml codes`` at ff_wcs_3v0 and ss_bcs_3v6), 0.1 °C from
+each limit, less than one sigma of the mid-code mismatch.
 
-The span ln(33/2)/slope is 36.2 °C at tt, 35.7 °C at slow and 36.8 °C at
-fast. The ``codes`` bench puts code 0 at 170.1, 168.4 and 172.9 °C and
-code 31 at 134.6, 133.1 and 137.1 °C (tt, slow, fast). The specification's
-bounds (above 165 °C and below 140 °C) therefore hold with 3.4 °C to spare for
-code 0 at the slow corner and 2.9 °C for code 31 at the fast corner. The
-crossings (ff with wcs at 3.0 V for code 0, ss with bcs at 3.6 V for code 31)
-are not run yet.
+The Schmitt bench at 150 °C shows where the spread comes from. VTH+ is
+1.220 V at tt, 1.284 V at slow, 1.168 V at fast, 1.034 V at ff with wcs and
+1.428 V at ss with bcs (schematic, ``signoff sim ... schmitt --at
+temp=150``). The reference branch's rhigh degeneration makes VTH+ fall as
+the sheet resistance rises, so it adds to the load's own spread instead of
+cancelling it. Together with the load, the two crossings sit 10.9 °C apart.
+
+Attempt 1, a longer span from combed junctions. The JUNCAP2 edge junction
+of the kit's hv NMOS has a slope of ln I of 0.045 /K at 140 to 160 °C,
+against 0.081 /K for the area junction (unit runs of one device at several
+as and ps, tt). Each unit's source and drain are now combs of 100 µm² with
+322 µm of edge, drawn as a 1 µm spine and eleven 0.6 µm teeth. The unit
+still leaks about 145 pA at 150 °C, so R_L and the trimmed codes stay where
+they were, and the slope of ln(I_u R_L) falls from 0.077 to 0.068 /K at tt.
+The span grows from 36 to 40 °C. The crossings' results are in the table of
+``make crossings`` below. The first try of the comb (100 µm² with 300 µm of
+edge, schematic) put code 0 at 166.9 °C at ff with wcs and code 31 at
+137.9 °C at ss with bcs, 1.9 and 2.1 °C from the limits.
+
+The comb has a cost. Generation current grows with the depletion width, so
+the edge junction makes a unit's current depend more on its reverse bias,
+which is the voltage of s and follows vdd. The trimmed trip now moves by
+about 1.5 °C over 3.0 to 3.6 V at tt and 2 °C at slow, against 0.5 to
+0.8 °C with rectangular units (trim bench, rows ``trimmed_trip_3v0`` and
+``trimmed_trip_3v6``). Both rows still hold, with the 3.6 V trip at slow
+about 1 °C above its limit at worst.
+
+The dump node
+-------------
+
+The replica stack that holds d carries the units on d (31 − code), while the
+input stack carries those on s (2 + code). With equal stacks d sat 0.13 V
+below s at code 8. The replica is now 2.3 times the input stack, the ratio
+at code 8, so the current densities match next to the trimmed codes 6 to 9.
+The ``block`` bench prints V(s) − V(d) and the current that s passes to the
+dump side beyond its own units' share, at 150 °C (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - V(s) − V(d), tt / slow / fast (mV)
+     - Off-switch current, tt (pA)
+   * - 0
+     - 307 / 310 / 304
+     - −2.5
+   * - 8
+     - 7.6 / 6.9 / 8.1
+     - −5.0
+   * - 16
+     - −146 / −148 / −144
+     - −8.0
+   * - 31
+     - −926 / −1061 / −793
+     - −26
+
+The own row ``dump_offset`` holds the magnitude at code 8 to 20 mV at every
+corner. A replica whose size follows the code would need a switched stack
+per group, and the search visits codes far from the trimmed one only in its
+first trials, so a fixed ratio was kept. The off-switch current stays below
+1 % of the sense current at every code. It is an estimate: it takes the
+unit current from all 33 units, and part of it is the bias dependence of
+the units themselves.
+
+Reset window and sample
+-----------------------
+
+τ_s at code 0 is 439 µs at the slow corner (extracted core), so 5 τ_s is
+2.2 ms. The 112-cycle window of the first design covered 2.5 τ_s there. A
+trial is now 288 cycles: 224 cycles of reset (2.24 ms) and 64 cycles
+(640 µs) before the sample. The own row ``reset_window`` holds τ_s at code 0
+to a fifth of the window at every corner. The whole search takes 17.3 ms at
+100 kHz.
+
+The 64 cycles after the release are needed because releasing out kicks s.
+The 32 output cascodes couple out's rise of about 1.3 V into s through
+roughly 7 fF of gate-drain overlap, s steps up by about 4 mV and returns
+with τ_s, and out settles with it. With 16 and then 32 cycles before the
+sample the search read a code whose trip lay at 149.9 °C as not tripping at
+150 °C (trim bench, slow corner, extracted core, ``search.dat``), and
+``trim_found_above`` failed. With 64 cycles the deficit at the sample falls
+to about 0.2 % of out, or 0.03 °C.
+
+The trim bench measures the rising trips of the found code and the next one
+again in steps of 0.01 °C, because the 0.25 °C steps of the other sweeps
+place a trip only within 0.125 °C, which is too coarse for rows at exactly
+150 °C.
 
 Design failures
 ---------------

@@ -35,24 +35,29 @@ crossings: build/trim_sar_cosim.vvp extract
 
 # Run the midcode and codes benches over mismatch at every corner, and the
 # trim bench on a few mismatched dies at tt
-.PHONY: mismatch
-mismatch: build/trim_sar_cosim.vvp extract
+.PHONY: mismatch mismatch-sweeps mismatch-trim
+mismatch: mismatch-sweeps mismatch-trim
+
+mismatch-sweeps: build/trim_sar_cosim.vvp extract
 	@mkdir -p build/mismatch
-	@rm -f build/mismatch/summary.txt build/mismatch/failed.txt
+	@rm -f build/mismatch/sweeps.txt build/mismatch/sweeps_failed.txt
 	@for corner in $(MISMATCH_CORNERS); do \
 	  for bench in midcode codes; do \
 	    echo "mismatch: $$bench at $$corner, $(MISMATCH_SAMPLES) samples"; \
 	    signoff sim signoff/gunlek.toml $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) \
 	      --out build/mismatch/$$bench.$$corner > build/mismatch/$$bench.$$corner.log 2>&1 \
-	      || echo "$$bench at $$corner" >> build/mismatch/failed.txt; \
-	    grep -E "^$$bench " build/mismatch/$$bench.$$corner.log >> build/mismatch/summary.txt \
-	      || echo "$$bench $$corner: no figures" >> build/mismatch/summary.txt; \
+	      || echo "$$bench at $$corner" >> build/mismatch/sweeps_failed.txt; \
+	    grep -E "^$$bench " build/mismatch/$$bench.$$corner.log >> build/mismatch/sweeps.txt \
+	      || echo "$$bench $$corner: no figures" >> build/mismatch/sweeps.txt; \
 	  done; \
 	done
+	@cat build/mismatch/sweeps.txt
+	@! test -s build/mismatch/sweeps_failed.txt || { echo "mismatch: runs that failed:"; cat build/mismatch/sweeps_failed.txt; exit 1; }
+
+mismatch-trim: build/trim_sar_cosim.vvp extract
+	@mkdir -p build/mismatch
 	@echo "mismatch: trim at tt, $(TRIM_SAMPLES) samples"
 	@signoff sim signoff/gunlek.toml trim --corner tt --samples $(TRIM_SAMPLES) \
-	  --out build/mismatch/trim.tt > build/mismatch/trim.tt.log 2>&1 || echo "trim at tt" >> build/mismatch/failed.txt
-	@grep -E "^trim " build/mismatch/trim.tt.log >> build/mismatch/summary.txt \
-	  || echo "trim tt: no figures" >> build/mismatch/summary.txt
-	@cat build/mismatch/summary.txt
-	@! test -s build/mismatch/failed.txt || { echo "mismatch: runs that failed:"; cat build/mismatch/failed.txt; exit 1; }
+	  --out build/mismatch/trim.tt > build/mismatch/trim.tt.log 2>&1 \
+	  || { echo "mismatch: the trim run failed, see build/mismatch/trim.tt.log"; exit 1; }
+	@grep -E "^trim " build/mismatch/trim.tt.log || { echo "mismatch: the trim run printed no figures"; exit 1; }
