@@ -179,6 +179,52 @@ again in steps of 0.01 °C, because the 0.25 °C steps of the other sweeps
 place a trip only within 0.125 °C, which is too coarse for rows at exactly
 150 °C.
 
+Mismatch
+--------
+
+``make mismatch-sweeps`` runs the midcode and codes benches with 100
+fixed-seed samples at each corner (extracted core). Each sample draws the
+kit's mismatch of every MOS (threshold, mobility, width and length), of the
+rhigh and other resistors (sheet resistance, width and length) and of the
+MIM capacitors. The kit does not mismatch junction leakage: a unit's
+leakage is a current density times its drawn area and edge, so every unit
+leaks the same in every sample, and these figures cover the mirror, the
+load and the Schmitt trigger, not the leakage units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mid-code trip, range (σ), °C
+     - Code 0, range (σ), °C
+     - Code 31, range (σ), °C
+   * - tt
+     - 139.9 to 142.9 (0.58)
+     - 170.9 to 173.4 (0.46)
+     - 130.6 to 134.1 (0.64)
+   * - slow
+     - 138.4 to 141.4 (0.56)
+     - 169.4 to 171.6 (0.42)
+     - 129.6 to 132.9 (0.63)
+   * - fast
+     - 142.4 to 145.6 (0.58)
+     - 173.9 to 176.1 (0.44)
+     - 133.4 to 136.9 (0.64)
+
+Every sample meets the code rows, and 3σ of the mid-code trip is at most
+1.75 °C against the specification's 6 °C. The trips are read from sweeps in
+0.25 °C steps, so single figures carry ±0.125 °C.
+
+No published figure for the spread of junction leakage between units of
+one array was found. The nearest published figure is die to die: in
+"Diode Leakage Current Based Low Power, On-chip High Temperature Sensor
+Circuit" (Huque, Islam, Blalock and Tolbert), the discussion of its Fig. 2
+reports a 20 °C offset between measured and simulated leakage of one diode.
+At the measured slope of 0.068 /K that is a factor of about 3.9 in leakage.
+The model of errors will carry that as an estimate of the die-level spread,
+labelled as one, and treat any spread between units as an assumption of its
+own.
+
 Design failures
 ---------------
 
