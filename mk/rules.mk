@@ -4,7 +4,7 @@ RULES_GDS := build/gds/leak_dac.gds build/gds/mirror.gds
 
 # Check both drawn blocks, after `make gds` has drawn them
 .PHONY: rules
-rules:
+rules: gds
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@for gds in $(RULES_GDS); do \
 	  test -f $$gds || { echo "rules: $$gds is missing, run make gds first"; exit 1; }; \
