@@ -19,19 +19,19 @@ rcopy copy_source copy_in 1k
 vreplica vdd_source replica_feed 0
 rreplica replica_feed replica_vdd 100
 bblank copy_blank 0 v = v(xdut.blank)
-xreplica copy_in replica_flag copy_blank 0 replica_vdd 0 schmitt
+xreplica copy_in replica_flag replica_held_n copy_blank 0 replica_vdd 0 schmitt
 creplica replica_flag 0 1p
 
 .control
 * start from the power-up ramp, because the operating point does not
 * converge at 27 degC, and run until the sense node has settled
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out
-* A largest step of 2 us carries the transient past the blanking edge, where
-* a larger one stops on a too-small time step at some temperatures, and
+* A largest step of 100 ns carries the transient past the blanking edge,
+* where larger ones stop on a too-small time step at some temperatures.
 * signoff voids a run after any ngspice error, so a retry cannot help.
-tran 1u 20m 0 2u uic
+tran 1u 10m 0 100n uic
 let tend = time[length(time) - 1]
-if tend lt 19.99m
+if tend lt 9.99m
   echo "ERROR: the transient stopped early at $&tend s"
   quit 1
 end
@@ -41,15 +41,15 @@ if v(flag)[last] gt 0.1
   quit 1
 end
 
-* average over the last 1 ms, with the current at 10 ms for the settling
-meas tran supply_current avg vsupply#branch from=19m to=20m
-meas tran core_current avg vcore#branch from=19m to=20m
-meas tran schmitt_current avg vreplica#branch from=19m to=20m
-meas tran supply_10ms find vsupply#branch at=10m
-meas tran replica_10ms find vreplica#branch at=10m
+* average over the last 1 ms, with the current at 5 ms for the settling
+meas tran supply_current avg vsupply#branch from=9m to=10m
+meas tran core_current avg vcore#branch from=9m to=10m
+meas tran schmitt_current avg vreplica#branch from=9m to=10m
+meas tran supply_5ms find vsupply#branch at=5m
+meas tran replica_5ms find vreplica#branch at=5m
 let idd = -(supply_current + schmitt_current + core_current) * 1e9
-let idd_10ms = -(supply_10ms + replica_10ms) * 1e9
-echo "idd_10ms_na = $&idd_10ms"
+let idd_5ms = -(supply_5ms + replica_5ms) * 1e9
+echo "idd_5ms_na = $&idd_5ms"
 let schmitt = schmitt_current * 1e9
 let input = v(xdut.out)[last]
 echo "idd_na = $&idd"

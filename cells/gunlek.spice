@@ -1,17 +1,18 @@
 * gunlek: over-temperature detector, analog top
 
 * The leaf blocks come from their own files, which a testbench includes ahead
-* of this one. Capacitors named cw are wire load estimates for the schematic
-* and go away once the blocks are drawn and extracted.
+* of this one. Capacitors named cw are wire load estimates of the nets
+* between blocks. Nets inside the drawn leak_dac and mirror (s, d) get their
+* wiring from the extraction instead.
 .subckt gunlek vdd vdd_core vss code_n4 code_n3 code_n2 code_n1 code_n0
 + trial_rst flag flag_core
 
 * sense chain
 xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss leak_dac
-xmirror vdd s d out pre_n mirror
+xmirror vdd s d out pre_n rebias vss mirror
 xload out vss rload
-xschmitt out flag blank reset vdd vss schmitt
-xstartup blank pre_n vdd vss startup
+xschmitt out flag held_n blank reset vdd vss schmitt
+xstartup blank pre_n rebias held_n vdd vss startup
 
 * code shifters
 * They take the inverted code, so that their default state with vdd_core
@@ -29,11 +30,11 @@ xshift_reset trial_rst reset reset_n vdd vdd_core vss lvl_up
 xshift_flag flag flag_core vdd_core vss lvl_down
 
 * wire load estimates
-cw_s s vss 40f
-cw_d d vss 40f
 cw_out out vss 20f
 cw_blank blank vss 50f
 cw_pre pre_n vss 50f
+cw_rebias rebias vss 20f
+cw_held_n held_n vss 10f
 cw_reset reset vss 10f
 cw_flag flag vss 20f
 cw_sel4 sel4 vss 15f
