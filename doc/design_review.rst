@@ -147,9 +147,12 @@ Second review
      - The trimmed trip point is judged on the schematic, never on the
        extracted leak_dac and mirror with the search.
      - High
-     - Not built yet. Once drawn, the trim bench must include the extracted
-       netlists at every corner and fail if they are missing.
-     - Pending ``extracted_trim``.
+     - leak_dac and mirror are drawn by ``layout/draw.py``, and every bench
+       of ``signoff/gunlek.toml`` simulates their extracted netlists. The
+       trim bench refuses to run when the corner's netlist holds either of
+       them as a schematic.
+     - Every trim row at every corner, on the extracted core. Unit tests of
+       ``trim.missing_extractions`` in ``tests/test_measure.py``.
    * - 4
      - A second search after clk stops and trim_en toggles returns the old
        code with done already high.
@@ -159,3 +162,97 @@ Second review
        code_out holds the last result until the next search ends.
      - Icarus case c in ``tests/logic``: two searches at different die
        codes with the clock stopped between them and no rst_n pulse.
+
+Review of the first circuit as built
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - tt, 160 °C, code 7, flag high: a vdd step from 3.0 to 3.3 V in
+       10 µs re-blanked the Schmitt input and the flag was low for 285 µs.
+     - High
+     - Blanking holds the flag in a latch instead of clearing it. The
+       Schmitt input and comparator are reset during blanking only while
+       the held flag is low, and the precharge stack acts only then.
+     - Own rows ``supply_step_hold`` (steps of +0.3, +0.6 and −0.6 V, die
+       5 °C above its own trip) and ``supply_step_hold_175``, every corner.
+   * - R13
+     - A step from 3.6 to 3.0 V left s above its bias, the mirror starved
+       and the flag was low for 241 to 259 µs at every corner.
+     - High
+     - A fall detector in the start-up block asserts blank, and while
+       blank holds a high flag the re-bias switch in the mirror pulls s
+       down, so s recharges from below and out approaches its value from
+       above.
+     - The −0.6 V case of ``supply_step_hold`` and
+       ``supply_step_hold_175``, and of ``supply_step_quiet``.
+   * - R14
+     - A 1 ms power-up ramp raised a false flag: 88 µs above 0.3 V at
+       125 °C at tt, and 1073 µs at −40 °C at the slow corner.
+     - High
+     - The rise detector is no longer cleared during blanking. While the
+       timer runs it holds blank as long as vdd rises faster than about
+       2 V/ms, so T_b counts from the end of the ramp.
+     - Own rows ``powerup_ramp_quiet`` (1 µs and 1 ms ramps at −40 and
+       125 °C) and ``powerup_ramp_trip`` (flag high within 200 µs of the
+       ramp's end at 175 °C), every corner.
+   * - R15
+     - d sat 0.13 V below s at code 8 and up to 0.44 V at code 0, and
+       τ_s at code 0 at the slow corner exceeded a fifth of the 112-cycle
+       window.
+     - Medium
+     - The replica stack is 2.3 times the input stack, which matches the
+       current densities at code 8. A trial is 288 cycles, 224 of them
+       reset, and the flag is sampled 64 cycles after the release.
+     - Own rows ``dump_offset`` (at most 20 mV at code 8) and
+       ``reset_window`` (τ_s at code 0 at most 448 µs), every corner. The
+       ``block`` bench prints V(s) − V(d) and the off-switch current at
+       codes 0, 8, 16 and 31.
+   * - R16
+     - The mismatch run varies no leakage unit, and nothing said so.
+     - Medium
+     - README.md and the design notes state which devices the mismatch
+       runs vary, and the notes give the published die-level estimate that
+       the model is to carry.
+     - ``make mismatch``, recorded in the design notes. The population of
+       the model is not built yet (pending ``model``).
+   * - R17
+     - The steps from code 0 to 1 and 1 to 2 are 5.3 and 3.7 °C, so a die
+       with 2.4 to 3.3 times the typical leakage trims outside ±3 °C.
+     - Medium
+     - None inside the specification's DAC. The model's population is to
+       give the fraction of dies outside ±3 °C, and the datasheet the range
+       of leakage over which ±3 °C holds.
+     - Waits for the model and the datasheet (pending ``model`` and
+       ``datasheet``).
+   * - R18
+     - Power-up was judged at code 16 only.
+     - Medium
+     - Power-up is judged at codes 0 and 31 at 175 °C, and at code 31
+       25 °C above its own trip.
+     - Own rows ``powerup_trip_code0``, ``powerup_trip_code31`` and
+       ``powerup_trip_code31_overdrive``, every corner.
+   * - R19
+     - Code 0 tripped at 165.1 °C at ff with wcs at 3.0 V, and code 31 at
+       139.9 °C at ss with bcs at 3.6 V, 0.1 °C from each limit.
+     - Medium
+     - The units' junctions are combs with a large share of edge, whose
+       shallower slope widens the span from 36 to 40 °C.
+     - ``make crossings``, recorded in the design notes.
+   * - R20
+     - The idd transient stopped at the blanking edge at some
+       temperatures, and signoff voids a run after any ngspice error.
+     - Low
+     - The idd transient runs with a largest step of 100 ns from the start,
+       over 10 ms.
+     - ``signoff sim signoff/gunlek.toml idd --corner tt --at
+       temp=-40,27,75,125,140``, recorded in the design notes.
+
