@@ -256,3 +256,61 @@ Review of the first circuit as built
      - ``signoff sim signoff/gunlek.toml idd --corner tt --at
        temp=-40,27,75,125,140``, recorded in the design notes.
 
+
+Review of the changed start-up
+------------------------------
+
+The flag hold, the fall detector and the re-bias switch were reviewed
+before sign-off by a reviewer who had only the specification and the
+changed circuit, and who ran attack decks on a copy of the design at tt
+(schematic core, about 23 runs). The findings below are open: none of them
+is fixed in this version, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - tt, code 7, die 5 °C above its trip, a 0.3 V square wave on vdd
+       (3.3 to 3.6 V, 10 µs edges, a step every 100 µs) from 150 µs after
+       power-up: the flag never rose in 1.5 ms, out peaked at 1.03 V. With
+       a step every 150 µs the flag rose 80 µs after a blank ended.
+     - High
+     - Not fixed. Each blank that holds a low flag precharges s and resets
+       the Schmitt input, and just above the trip out needs longer than the
+       gap between edges to recover. The run also stopped on a too-small
+       time step at three blank edges and finished only with a 30 ns
+       largest step.
+     - Pending ``supply_ripple_trip``.
+   * - S2
+     - tt, code 7, flag high, die 25 °C below its rising trip: a single
+       +0.3 V step (1 µs edges) kept the flag high until 728 µs, and 1 kHz
+       and 5 kHz square waves of 0.3 V kept it high for the whole run.
+     - High
+     - Not fixed. The re-bias switch pulls s down for the whole blank, out
+       is driven to vdd, and after the release out falls only as fast as s
+       returns to its bias, about 0.7 ms.
+     - Pending ``supply_ripple_release``.
+   * - S3
+     - tt, 125 °C, flag low, a 3.0 to 3.6 V step: the supply current
+       averages 23.5 µA for 40 µs after the step, and a 2 kHz square wave
+       of 0.6 V averages 3.4 µA.
+     - Medium
+     - Not fixed. The detection node stays asserted for about 40 µs after
+       vdd stops, and its ratioed inverter then draws a crowbar current;
+       the running timer adds about 1 µA. The specification's 2 µA is a
+       steady figure with the flag low, which ``idd_125`` holds.
+     - Pending ``supply_step_current``.
+   * - S4
+     - Transients stopped with "timestep too small" on vdd at blank edges
+       in three of the attack decks (tt and fast, 126 to 156 °C).
+     - Low
+     - Not fixed. The benches of the rows use largest steps at which they
+       finish; a waveform of another shape may still stop there, and
+       signoff voids such a run.
+     - Pending ``blank_edge_solver``.
