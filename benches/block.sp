@@ -27,13 +27,12 @@ rb2 sb2 selb2 10k
 rb1 sb1 selb1 10k
 rb0 sb0 selb0 10k
 vpre pre_n vdd 0
-vrebias rebias 0 0
 
 * sense chain, with ammeters between the blocks
 xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
 vis s dac_s 0
 vid d dac_d 0
-xmir vdd s d mir_out pre_n rebias 0 mirror
+xmir vdd s d mir_out pre_n mirror
 vio mir_out out 0
 xload out 0 rload
 

@@ -19,7 +19,7 @@ rcopy copy_source copy_in 1k
 vreplica vdd_source replica_feed 0
 rreplica replica_feed replica_vdd 100
 bblank copy_blank 0 v = v(xdut.blank)
-xreplica copy_in replica_flag replica_held_n copy_blank 0 replica_vdd 0 schmitt
+xreplica copy_in replica_flag copy_blank 0 replica_vdd 0 schmitt
 creplica replica_flag 0 1p
 
 .control

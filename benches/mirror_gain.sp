@@ -6,15 +6,13 @@ vsup vdd 0 {vdd}
 iin s 0 1.5n
 idump d 0 3.45n
 
-* precharge and re-bias off, each pulled to its off rail through a driver's
-* resistance
+* precharge off, pre_n pulled to vdd through a driver's resistance
 rpre vdd pre_n 10k
-rrebias rebias 0 10k
 
 * out held near the trip voltage through an ammeter
 vhold bias 0 1.2
 vio out bias 0
-xmir vdd s d out pre_n rebias 0 mirror
+xmir vdd s d out pre_n mirror
 
 .control
 op

@@ -11,7 +11,7 @@ cin in 0 0.2p
 * release the resets and load flag
 vblank blank 0 0
 vtrial trial 0 0
-xdut in flag held_n blank trial vdd 0 schmitt
+xdut in flag blank trial vdd 0 schmitt
 cflag flag 0 1p
 
 .control

@@ -4,12 +4,10 @@ Power-on blanking time
 vramp src 0 dc {vdd} pwl(0 0 10u {vdd} 500u {vdd} 510u 0 1.51m 0 1.52m {vdd} 2.1m {vdd})
 rsrc src vdd 100
 
-* load blank with the reset gates and pre_n with the precharge switch, and
-* hold held_n at vdd, as a low flag does
-xdut blank pre_n rebias vdd vdd 0 startup
+* load blank with two reset gates and pre_n with the precharge switch
+xdut blank pre_n vdd 0 startup
 cblank blank 0 10f
 cpre pre_n 0 50f
-crebias rebias 0 20f
 
 .control
 set num_threads=1

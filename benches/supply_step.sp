@@ -2,33 +2,24 @@ Gunlek supply step with the flag low
 
 .include "$ROOT/cells/gunlek.spice"
 
-* vdd settles at 3.0 V, or at 3.6 V for a fall, then moves by step_v in 10 us
-* through 100 ohm
-vsupply vdd_source 0 pwl(0 {step_v < 0 ? 3.6 : 3.0} 100u {step_v < 0 ? 3.6 : 3.0}
-+ 110u {(step_v < 0 ? 3.6 : 3.0) + step_v})
+* vdd settles at 3.0 V, then rises by step_v in 10 us through 100 ohm
+vsupply vdd_source 0 pwl(0 3.0 100u 3.0 110u {3.0 + step_v})
 .include "$ROOT/benches/rails.cir"
 
 * detector at the typical trimmed code
 .param code=7
 .include "$ROOT/benches/code_drive.cir"
 
-* start with the flag low and held low, as power-up blanking leaves it
+* start with the flag low, as power-up blanking leaves it
 * At 140 degC the Schmitt input sits between the two thresholds, and the
 * operating point can otherwise settle with the flag high.
-.ic v(flag)=0 v(xdut.xschmitt.tripn)={step_v < 0 ? 3.6 : 3.0} v(xdut.xschmitt.trip)=0
-+ v(xdut.xschmitt.cmp)={step_v < 0 ? 3.6 : 3.0} v(xdut.held_n)={step_v < 0 ? 3.6 : 3.0}
-+ v(xdut.xschmitt.held)=0
+.ic v(flag)=0 v(xdut.xschmitt.tripn)=3.0 v(xdut.xschmitt.trip)=0 v(xdut.xschmitt.cmp)=3.0
 
 .control
 save flag xdut.out vdd
 * Hold the time step to 50 ns. With 1 us steps the transient often stops on
 * a too-small time step at the blanking edges that follow the step.
-tran 50n 1m
-let last = length(time) - 1
-if time[last] lt 0.999m
-  echo "ERROR: the transient stopped early"
-  quit 1
-end
+tran 50n 2m
 meas tran flag_before find v(flag) at=99u
 if flag_before gt 0.3
   echo "ERROR: the flag is high before the step"

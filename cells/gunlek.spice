@@ -9,10 +9,10 @@
 
 * sense chain
 xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss leak_dac
-xmirror vdd s d out pre_n rebias vss mirror
+xmirror vdd s d out pre_n mirror
 xload out vss rload
-xschmitt out flag held_n blank reset vdd vss schmitt
-xstartup blank pre_n rebias held_n vdd vss startup
+xschmitt out flag blank reset vdd vss schmitt
+xstartup blank pre_n vdd vss startup
 
 * code shifters
 * They take the inverted code, so that their default state with vdd_core
@@ -33,8 +33,6 @@ xshift_flag flag flag_core vdd_core vss lvl_down
 cw_out out vss 20f
 cw_blank blank vss 50f
 cw_pre pre_n vss 50f
-cw_rebias rebias vss 20f
-cw_held_n held_n vss 10f
 cw_reset reset vss 10f
 cw_flag flag vss 20f
 cw_sel4 sel4 vss 15f

@@ -3,7 +3,7 @@
 * Every PMOS here sits in one n-well on vdd. The lower device of each stack
 * therefore sees body effect, and a stack drops about n(1 + n) V_T per e-fold
 * of current (k near 4.4 at 150 degC) instead of 2n V_T.
-.subckt mirror vdd s d out pre_n rebias vss
+.subckt mirror vdd s d out pre_n
 
 * input stack, holds s
 xi vdd m1 s mirror_diode_stack
@@ -24,14 +24,6 @@ xp2 p2 s p1 vdd sg13_hv_pmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * two long switches in series keep the off leakage into s near 5 pA at 150 degC
 xp3 p3 pre_n p2 vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp4 s pre_n p3 vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* re-bias switch on s
-* While blank holds a high flag, rebias pulls s down, so that after a fall
-* of vdd s recharges from below through the input stack and out approaches
-* its value from above. Two long devices keep the off leakage into s near
-* 1 pA at 150 degC, a hundredth of a unit.
-XRB1 s rebias rbm vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRB2 rbm rebias vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output stacks, 32 copies of the input stack
 xo0 vdd m1 s out mirror_out

@@ -6,7 +6,7 @@
 * grows faster and wins above VTH+. Once tripped, the stack diode is shorted
 * and the stack keeps winning down to VTH-.
 
-.subckt schmitt in flag held_n blank trial_rst vdd vss
+.subckt schmitt in flag blank trial_rst vdd vss
 
 * Reference branch
 * 1/2 sets VTH- together with the degeneration and the mirror ratio
@@ -38,57 +38,28 @@ XPDEC trip cmp vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=
 XNDEC trip cmp vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Output buffer
-* 0.6/0.5 drives the output latch
+* 0.6/0.5 drives the output stage
 XPBUF tripn trip vdd vdd sg13_hv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 0.3/0.5 drives the output latch
+* 0.3/0.5 drives the output stage
 XNBUF tripn trip vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* Output latch, transparent while blank is low
-* Blanking holds the flag instead of clearing it. held_n powers up high
-* (flag low), pulled along by its gate capacitor to vdd while held sits on
-* its gate capacitor to vss, as the level shifters do with MIM.
-XPBN blank_n blank vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNBN blank_n blank vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNPASS held_n blank_n tripn vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPPASS held_n blank tripn vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The pull-down of held and the pull-up of held_n are the strong sides, so
-* the latch also favours a low flag at power-up.
-XPHLD held held_n vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNHLD held held_n vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPKP keep_p held vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPKPC held_n blank_n keep_p vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNKNC held_n blank keep_n vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNKN keep_n held vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 8/8 gates, about 100 fF each at zero bias and more in inversion, several
-* times the node capacitance of the latch. MIM here left a femtosecond node
-* inside the kit's cap_cmim next to vdd, and trapezoidal transients stopped
-* on it.
-XCHN vdd held_n vdd vdd sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCH vss held vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* Output stage
 * 4/0.5 raises flag across 1 pF in well under 1 us
-XPOUTB flag held_n vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPOUTB flag tripn vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 2/0.5 lowers flag as fast as the pull-up raises it
-XNOUTB flag held_n vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNOUTB flag tripn vss vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Input reset
-* Blanking resets the input only while the held flag is low, so a die above
-* its trip keeps its decision through a supply step. trial_rst always resets.
 * 0.3/5 holds in under 30 mV at 200 nA and leaks under 50 pA at 175 degC
-XNRBL in blank rbl vss sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNRBH rbl held_n vss vss sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNRBL in blank vss vss sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3/5, same sizing as the blanking reset
 XNRTR in trial_rst vss vss sg13_hv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Comparator reset
-* cmp is pulled to vdd while trial_rst is high, or while blank holds a low
-* flag. At power-up cmp is otherwise held only by leakage, and a decision
-* inverter left half on draws about 1 uA for seconds at 27 degC.
+* While blank or trial_rst is high, cmp is pulled to vdd. At power-up cmp is
+* otherwise held only by leakage, and a decision inverter left half on draws
+* about 1 uA for seconds at 27 degC.
 XPNOR1 norm blank vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPNORH norm held_n vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPNOR2 rstn trial_rst norm vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNNOR1 rstn blank nrh vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNNORH nrh held_n vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNNOR1 rstn blank vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNNOR2 rstn trial_rst vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.3/0.5 pull-up, far stronger than the leakage that holds cmp
 XPCMP cmp rstn vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -99,12 +70,5 @@ cw_cmp cmp vss 5f
 cw_stk stk vss 5f
 cw_trip trip vss 5f
 cw_tripn tripn vss 5f
-cw_held held vss 2f
-cw_blank_n blank_n vss 2f
-cw_keep_p keep_p vss 2f
-cw_keep_n keep_n vss 2f
-cw_rbl rbl vss 2f
-cw_norm norm vss 2f
-cw_nrh nrh vss 2f
 
 .ends schmitt

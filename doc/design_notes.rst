@@ -118,6 +118,58 @@ about 1.5 °C over 3.0 to 3.6 V at tt and 2 °C at slow, against 0.5 to
 ``trimmed_trip_3v6``). Both rows still hold, with the 3.6 V trip at slow
 about 1 °C above its limit at worst.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` ran each block's shortest bench once at the four
+crossings of ``crossings/crossings.toml``, extracted core: slow and cold
+(ss, wcs, 3.0 V, −40 °C), fast and hot at low supply (ff, bcs, 3.0 V,
+175 °C), and passives against transistors (ff with wcs at 3.0 V, ss with
+bcs at 3.6 V, 27 °C), with the codes bench at the last two. Every run
+finished and no block stopped working. The benches that set no temperature
+of their own (schmitt, startup, powerup) ran at the crossing's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code 0 (°C)
+     - Code 31 (°C)
+     - VTH+ (V)
+     - T_b (µs)
+     - Power-up
+   * - ss, wcs, 3.0 V, −40 °C
+     -
+     -
+     - 1.730
+     - 169
+     - quiet, 3.1 mV
+   * - ff, bcs, 3.0 V, 175 °C
+     -
+     -
+     - 1.095
+     - 77
+     - flag high at 108 µs
+   * - ff, wcs, 3.0 V
+     - 166.9
+     - 127.9
+     - 1.360
+     - 150
+     - quiet, 2.8 mV
+   * - ss, bcs, 3.6 V
+     - 178.1
+     - 137.6
+     - 1.697
+     - 92
+     - quiet, 3.5 mV
+
+Code 0 holds its limit by 1.9 °C at ff with wcs and code 31 by 2.4 °C at ss
+with bcs, both above the 1.5 °C (three sigma of the mid-code mismatch) that
+the review asked for, so the first attempt is kept and no second one was
+needed. The block bench at the crossings gives a dump offset of 6.5 to
+8.3 mV at code 8 and τ_s at code 0 of 365 to 438 µs, within the own rows'
+limits.
+
 The dump node
 -------------
 
@@ -179,6 +231,39 @@ again in steps of 0.01 °C, because the 0.25 °C steps of the other sweeps
 place a trip only within 0.125 °C, which is too coarse for rows at exactly
 150 °C.
 
+Supply transients
+-----------------
+
+The landed start-up block still clears a legitimate flag on a supply step
+and lets a 1 ms power-up ramp raise a false one (review R12 to R14). One
+attempt at a fix was built and reviewed, and did not land.
+
+Attempt 1 held the flag instead of clearing it. An output latch in the
+Schmitt block was transparent while blank was low and powered up low, the
+Schmitt input was reset during blank only while the held flag was low, the
+precharge acted only then, and a re-bias switch in the mirror pulled s down
+while blank held a high flag. A fall detector beside the rise detector
+asserted blank, and the rise detector stayed armed during blanking, so that
+blank lasted while vdd rose faster than about 2 V/ms. At tt (schematic
+core, ``signoff sim`` of its own benches) it held the flag through +0.3,
++0.6 and −0.6 V steps 5 °C above the trip and at 175 °C (lowest flag at
+least 1.497 V above half of vdd), kept 1 µs and 1 ms ramps below 7.4 mV at
+−40 and 125 °C, raised the flag 94 and 62 µs after the ramps' end at
+175 °C, and tripped at codes 0 and 31 within 125 and 158 µs. The trim
+bench found codes 7, 6 and 9 (151.40, 151.34 and 151.10 °C) with it.
+
+It failed in three ways. At the slow and fast corners, ten runs of its
+benches stopped with "timestep too small" on vdd at a blank edge, which
+signoff voids (``signoff sim`` of supply_step, supply_step_hold and its
+power-up bench, stopped before every run had finished), and at the slow
+corner code 0 did not raise the flag at 175 °C within the run. A review that tried to break it found that a
+0.3 V square wave with a step every 100 µs keeps a die 5 °C above its trip
+from ever raising the flag, that the re-bias leaves a stale high flag for
+about 0.7 ms after a step (indefinitely under repeated steps), and that the
+detector's ratioed inverter draws tens of µA for about 40 µs after each
+step (design review, S1 to S4). The rows of the fix stand in
+``signoff/pending`` with attempt 1's figures.
+
 Mismatch
 --------
 
@@ -221,9 +306,8 @@ one array was found. The nearest published figure is die to die: in
 Circuit" (Huque, Islam, Blalock and Tolbert), the discussion of its Fig. 2
 reports a 20 °C offset between measured and simulated leakage of one diode.
 At the measured slope of 0.068 /K that is a factor of about 3.9 in leakage.
-The model of errors will carry that as an estimate of the die-level spread,
-labelled as one, and treat any spread between units as an assumption of its
-own.
+The model of errors, which is not built yet, is to carry that as an
+estimate of the die-level spread, labelled as one.
 
 Design failures
 ---------------

@@ -179,31 +179,27 @@ Review of the first circuit as built
      - tt, 160 °C, code 7, flag high: a vdd step from 3.0 to 3.3 V in
        10 µs re-blanked the Schmitt input and the flag was low for 285 µs.
      - High
-     - Blanking holds the flag in a latch instead of clearing it. The
-       Schmitt input and comparator are reset during blanking only while
-       the held flag is low, and the precharge stack acts only then.
-     - Own rows ``supply_step_hold`` (steps of +0.3, +0.6 and −0.6 V, die
-       5 °C above its own trip) and ``supply_step_hold_175``, every corner.
+     - Not fixed in this version. Attempt 1 held the flag in a latch while
+       blank is high and reset the Schmitt input only while the held flag
+       is low. It held the flag at tt, but its transients stopped at blank
+       edges at the slow and fast corners and the review below broke it, so
+       it did not land (design notes, "Supply transients").
+     - Pending ``supply_step_hold``.
    * - R13
      - A step from 3.6 to 3.0 V left s above its bias, the mirror starved
        and the flag was low for 241 to 259 µs at every corner.
      - High
-     - A fall detector in the start-up block asserts blank, and while
-       blank holds a high flag the re-bias switch in the mirror pulls s
-       down, so s recharges from below and out approaches its value from
-       above.
-     - The −0.6 V case of ``supply_step_hold`` and
-       ``supply_step_hold_175``, and of ``supply_step_quiet``.
+     - Not fixed in this version. Attempt 1 added a fall detector and a
+       re-bias switch that pulls s down while blank holds a high flag.
+     - Pending ``supply_step_hold`` and ``supply_step_quiet_fall``.
    * - R14
      - A 1 ms power-up ramp raised a false flag: 88 µs above 0.3 V at
        125 °C at tt, and 1073 µs at −40 °C at the slow corner.
      - High
-     - The rise detector is no longer cleared during blanking. While the
-       timer runs it holds blank as long as vdd rises faster than about
-       2 V/ms, so T_b counts from the end of the ramp.
-     - Own rows ``powerup_ramp_quiet`` (1 µs and 1 ms ramps at −40 and
-       125 °C) and ``powerup_ramp_trip`` (flag high within 200 µs of the
-       ramp's end at 175 °C), every corner.
+     - Not fixed in this version. Attempt 1 kept the rise detector armed
+       during blanking, so that blank lasts while vdd rises faster than
+       about 2 V/ms. It kept 1 µs and 1 ms ramps quiet at tt.
+     - Pending ``powerup_ramp_quiet`` and ``powerup_ramp_trip``.
    * - R15
      - d sat 0.13 V below s at code 8 and up to 0.44 V at code 0, and
        τ_s at code 0 at the slow corner exceeded a fifth of the 112-cycle
@@ -236,10 +232,11 @@ Review of the first circuit as built
    * - R18
      - Power-up was judged at code 16 only.
      - Medium
-     - Power-up is judged at codes 0 and 31 at 175 °C, and at code 31
-       25 °C above its own trip.
-     - Own rows ``powerup_trip_code0``, ``powerup_trip_code31`` and
-       ``powerup_trip_code31_overdrive``, every corner.
+     - Not built as rows in this version. Attempt 1's bench judged codes 0
+       and 31 at 175 °C and code 31 25 °C above its own trip. At the slow
+       corner code 0 did not raise the flag within the run.
+     - Pending ``powerup_trip_code0``, ``powerup_trip_code31`` and
+       ``powerup_trip_code31_overdrive``.
    * - R19
      - Code 0 tripped at 165.1 °C at ff with wcs at 3.0 V, and code 31 at
        139.9 °C at ss with bcs at 3.6 V, 0.1 °C from each limit.
@@ -260,11 +257,11 @@ Review of the first circuit as built
 Review of the changed start-up
 ------------------------------
 
-The flag hold, the fall detector and the re-bias switch were reviewed
-before sign-off by a reviewer who had only the specification and the
-changed circuit, and who ran attack decks on a copy of the design at tt
-(schematic core, about 23 runs). The findings below are open: none of them
-is fixed in this version, and each stands in ``signoff/pending``.
+Attempt 1 at the supply transients (the flag hold, the fall detector and
+the re-bias switch) was reviewed before sign-off by a reviewer who had only
+the specification and the changed circuit, and who ran attack decks on a
+copy of it at tt (schematic core, about 23 runs). Attempt 1 did not land,
+so these findings stand against it, and the next attempt must answer them.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +283,7 @@ is fixed in this version, and each stands in ``signoff/pending``.
        gap between edges to recover. The run also stopped on a too-small
        time step at three blank edges and finished only with a 30 ns
        largest step.
-     - Pending ``supply_ripple_trip``.
+     - Pending ``supply_step_hold``, against the next attempt.
    * - S2
      - tt, code 7, flag high, die 25 °C below its rising trip: a single
        +0.3 V step (1 µs edges) kept the flag high until 728 µs, and 1 kHz
@@ -295,7 +292,7 @@ is fixed in this version, and each stands in ``signoff/pending``.
      - Not fixed. The re-bias switch pulls s down for the whole blank, out
        is driven to vdd, and after the release out falls only as fast as s
        returns to its bias, about 0.7 ms.
-     - Pending ``supply_ripple_release``.
+     - Pending ``supply_step_hold``, against the next attempt.
    * - S3
      - tt, 125 °C, flag low, a 3.0 to 3.6 V step: the supply current
        averages 23.5 µA for 40 µs after the step, and a 2 kHz square wave
@@ -305,12 +302,11 @@ is fixed in this version, and each stands in ``signoff/pending``.
        vdd stops, and its ratioed inverter then draws a crowbar current;
        the running timer adds about 1 µA. The specification's 2 µA is a
        steady figure with the flag low, which ``idd_125`` holds.
-     - Pending ``supply_step_current``.
+     - Pending ``supply_step_hold``, against the next attempt.
    * - S4
      - Transients stopped with "timestep too small" on vdd at blank edges
        in three of the attack decks (tt and fast, 126 to 156 °C).
      - Low
-     - Not fixed. The benches of the rows use largest steps at which they
-       finish; a waveform of another shape may still stop there, and
-       signoff voids such a run.
-     - Pending ``blank_edge_solver``.
+     - Not fixed. The same stops at the slow and fast corners kept
+       attempt 1 from landing.
+     - Pending ``supply_step_hold``, against the next attempt.

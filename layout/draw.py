@@ -465,36 +465,8 @@ def mirror(layout, kit):
     top.hline("metal2", centre, switches + 6.0, 1.8)
     top.label("metal2", "pre_n", switches + 6.0, 1.8)
 
-    # Place the re-bias switch over xp2 and the switches, XRB1 (s to rbm) below XRB2 (rbm to vss)
-    # The two are NMOS and sit with their own substrate tie in a notch of the well.
-    rebias, notch = kit.device("nmosHV", 0.3, 10), xp2 - 0.7
-    # Keep XRB1's poly 0.27 um above xp2's gate, which ends at 8.75 um, because the two would short s to rebias
-    first, second = 9.2, 10.54
-    left_pin, right_pin, centre = (notch + pin for pin in pins(10))
-    top.place(rebias, notch, first)
-    top.place(rebias, notch, second)
-
-    # Join the gates in poly between the two and take rebias out on Metal2
-    level = (first + 0.3 + second) / 2
-    top.rect("poly", centre - 0.25, first + 0.3, centre + 0.25, second)
-    top.contact(centre, level)
-    top.via1(centre, level)
-    top.hline("metal2", centre, switches + 6.0, level)
-    top.label("metal2", "rebias", switches + 6.0, level)
-
-    # Join the right terminals (rbm), and take the left one of XRB1 down to the s line
-    top.rect("metal1", right_pin - 0.13, first, right_pin + 0.13, second + 0.3)
-    top.via1(left_pin, s_lines[1])
-    top.rect("metal1", left_pin - 0.13, s_lines[1], left_pin + 0.13, first + 0.3)
-
-    # Tie the substrate above them to vss, with the left terminal of XRB2
-    # The tie is kept apart from XRB2's source, so that both switches keep the
-    # junctions of the schematic.
-    tie = second + 0.96
-    top.ptap(notch, tie, notch + 10.68, tie + 0.5)
-    top.hline("metal1", notch, notch + 10.68, tie + 0.25)
-    top.rect("metal1", left_pin - 0.13, second, left_pin + 0.13, tie + 0.25)
-    top.label("metal1", "vss", centre, tie + 0.25)
+    # The well above the switches is kept clear for one more device on s, which
+    # can tap the s line that feeds xp4 or the s trunk.
 
     # Draw the trunks
     top.vline("metal3", RIGHT_TRUNKS["m1"], -0.52, (STACK_ROWS - 1) * STACK_PITCH_Y - 0.52)
@@ -511,13 +483,8 @@ def mirror(layout, kit):
         top.via1(LEFT_TRUNKS["vdd"] + 0.6, y + 0.25)
         top.hline("metal2", LEFT_TRUNKS["vdd"], LEFT_TRUNKS["vdd"] + 0.6, y + 0.25)
         top.via2(LEFT_TRUNKS["vdd"], y + 0.25)
-
-    # Draw the well around the notch, 0.62 um clear of the switch and its tie (NW.d1, NW.f1)
-    ceiling = STACK_ROWS * STACK_PITCH_Y + 0.6
-    top.rect("nwell", -1.3, -2.5, notch - 0.62, ceiling)
-    top.rect("nwell", notch - 0.62, -2.5, end + 0.7, first - 0.62)
-    top.rect("nwell", notch - 0.62, tie + 0.5 + 0.62, end + 0.7, ceiling)
-    top.rect("thick_oxide", -1.3, -2.5, end + 0.7, ceiling)
+    top.rect("nwell", -1.3, -2.5, end + 0.7, STACK_ROWS * STACK_PITCH_Y + 0.6)
+    top.rect("thick_oxide", -1.3, -2.5, end + 0.7, STACK_ROWS * STACK_PITCH_Y + 0.6)
     return top.cell
 
 
