@@ -122,7 +122,9 @@ Crossings
 ~~~~~~~~~
 
 ``make crossings`` ran each block's shortest bench once at the four
-crossings of ``crossings/crossings.toml``, extracted core: slow and cold
+crossings of ``crossings/crossings.toml``, extracted core, and the
+schmitt, startup and powerup benches were run again at every crossing on
+the landed start-up after attempt 1 (below) was set aside: slow and cold
 (ss, wcs, 3.0 V, −40 °C), fast and hot at low supply (ff, bcs, 3.0 V,
 175 °C), and passives against transistors (ff with wcs at 3.0 V, ss with
 bcs at 3.6 V, 27 °C), with the codes bench at the last two. Every run
@@ -142,26 +144,26 @@ of their own (schmitt, startup, powerup) ran at the crossing's.
      -
      -
      - 1.730
-     - 169
-     - quiet, 3.1 mV
+     - 128
+     - quiet, 3.3 mV
    * - ff, bcs, 3.0 V, 175 °C
      -
      -
      - 1.095
-     - 77
-     - flag high at 108 µs
+     - 58
+     - flag high at 89 µs
    * - ff, wcs, 3.0 V
      - 166.9
      - 127.9
      - 1.360
-     - 150
-     - quiet, 2.8 mV
+     - 124
+     - quiet, 3.2 mV
    * - ss, bcs, 3.6 V
      - 178.1
      - 137.6
      - 1.697
-     - 92
-     - quiet, 3.5 mV
+     - 74
+     - quiet, 3.8 mV
 
 Code 0 holds its limit by 1.9 °C at ff with wcs and code 31 by 2.4 °C at ss
 with bcs, both above the 1.5 °C (three sigma of the mid-code mismatch) that
