@@ -266,6 +266,23 @@ detector's ratioed inverter draws tens of µA for about 40 µs after each
 step (design review, S1 to S4). The rows of the fix stand in
 ``signoff/pending`` with attempt 1's figures.
 
+Supply current
+--------------
+
+The idd transient stopped with "timestep too small" at the blanking edge at
+−40 and 125 °C at tt with the combed units and the extracted core, with
+ngspice's own largest step and with 2 µs alike, and signoff voids a run
+after any ngspice error. It now runs over 10 ms with a largest step of
+100 ns from the start, and averages the last millisecond. In a test run of
+the transient alone at 125 °C, 250 ns stopped at the edge while 100 and
+500 ns passed, so the step was chosen small rather than lucky. At 125 °C
+the bench gives 40.6 nA at tt (``signoff sim signoff/gunlek.toml idd
+--corner tt``, extracted core), against 19.8 nA with rectangular units: the
+combed units' shallower slope leaves them more current at 125 °C. The
+sweep from −40 to 140 °C that review R20 asked for was started on
+attempt 1's start-up and stopped before it finished, and has not been run
+on the landed one.
+
 Mismatch
 --------
 

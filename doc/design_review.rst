@@ -250,8 +250,8 @@ Review of the first circuit as built
      - Low
      - The idd transient runs with a largest step of 100 ns from the start,
        over 10 ms.
-     - ``signoff sim signoff/gunlek.toml idd --corner tt --at
-       temp=-40,27,75,125,140``, recorded in the design notes.
+     - ``idd_125`` and ``idd_27`` at tt. The sweep from −40 to 140 °C has
+       not been run on this design (design notes, "Supply current").
 
 
 Review of the changed start-up
