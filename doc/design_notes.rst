@@ -416,6 +416,45 @@ Level shifter default
    shifters the inverted code (code_n), so the state with vdd_core absent
    steers every group to s.
 
+Units extracted with no junction area
+   Where a MOS has source and drain on one net, Magic gives one terminal
+   the area and writes as=0 for the other, and the kit's model then
+   computes its own small junctions for both sides, so the extracted units
+   leaked far too little. Each unit's source-drain join is drawn as a
+   Metal1.res marker, which Magic extracts as a resistor of 0.15 Ω and
+   signoff's LVS takes for a wire, so both terminals keep their area.
+
+Operating point lost to the metal joins
+   With those 0.15 Ω joins in the extracted netlist, ngspice's operating
+   point at 27 °C failed by every stepping method, still left a plot of its
+   last iterate, and the block bench printed a unit current of 34 nA. The
+   joins are now merged into wires by ``layout/join.py`` before simulation
+   (``make extract``), and the block bench's post fails when any operating
+   point gives up.
+
+Ideal capacitors in a drawn cell
+   The mirror's wire load estimates on the precharge nodes were ideal
+   capacitors, which LVS refuses in a drawn cell. They were removed; the
+   extraction gives those nodes 0.4 to 1.3 fF.
+
+Wiring on s and d
+   Tracks that ran the full width of the leak_dac array over every row gave
+   s 139 fF and d 136 fF, mostly to the neighbouring tracks. Each track now
+   spans only its own units, and s and d carry 42 and 33 fF.
+
+Code 31 sweep started high
+   At ff with wcs the combed units put code 31's trip near 128 °C, and the
+   sweep from 115 °C started inside the hysteresis band, where the
+   operating point settled with the flag high. Code 0 is now swept from 130
+   to 215 °C and code 31 from 95 to 170 °C.
+
+Fine trip sweep started high
+   A fine sweep that started 0.75 °C below the trip settled with the flag
+   high at every corner, because each DC sweep starts from a fresh
+   operating point and inside the hysteresis band both states exist. A
+   nodeset on the Schmitt trigger's nodes did not help. The fine sweep now
+   starts 20 °C below the trip, beneath the falling trip.
+
 Supply step
 ~~~~~~~~~~~
 
