@@ -7,6 +7,10 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "slow", "fast")
+# Benches that simulate blocks outside the drawn core alone. Every other
+# bench of signoff/gunlek.toml runs leak_dac and mirror as extracted, which
+# signoff still reports as "schematic", since the other blocks are.
+CORE_FREE = {"schmitt", "startup", "logic"}
 
 
 def limit_text(row):
@@ -66,7 +70,8 @@ def table(rows, values, pending):
                 condition = record["where"].partition(" ")[2].lstrip(", ")
                 number = f"{float(record['value']):.4g}"
                 texts.append(f"{number} ({condition})" if condition else number)
-                sources.add(record["netlist"])
+                drawn = row["figure"].split(".")[0] not in CORE_FREE and record["netlist"] == "schematic"
+                sources.add("extracted core" if drawn else record["netlist"])
             cells.append(", ".join(texts) if texts else "")
         numbers = [float(record["value"]) for record in values.get(row["name"], [])]
         inside = all(row.get("min", -1e99) <= number <= row.get("max", 1e99) for number in numbers)

@@ -1,6 +1,6 @@
 # Gunlek
 
-Gunlek is an over-temperature shutdown detector for an automotive gate-driver chip on IHP SG13G2. It raises `flag` when the die passes a trip point that is trimmed to 150 °C, and below that it draws almost nothing. The reverse leakage of n+ junctions is mirrored up by 32 into an rhigh resistor, whose voltage drives a Schmitt trigger. No circuit in the analog path carries a bias current, so the supply current follows the leakage: 0.5 nA at 27 °C and 20 nA at 125 °C (schematic, tt, rows idd_27 and idd_125 of the results below, from `signoff run signoff/gunlek.toml`). The trip point is set by the number of leakage units on the sense node, which a successive-approximation search trims with the die held at 150 °C.
+Gunlek is an over-temperature shutdown detector for an automotive gate-driver chip on IHP SG13G2. It raises `flag` when the die passes a trip point that is trimmed to 150 °C, and below that it draws almost nothing. The reverse leakage of n+ junctions is mirrored up by 32 into an rhigh resistor, whose voltage drives a Schmitt trigger. No circuit in the analog path carries a bias current, so the supply current follows the leakage: 0.9 nA at 27 °C and 41 nA at 125 °C (extracted core, tt, rows idd_27 and idd_125 of the results below, from `signoff run signoff/gunlek.toml`). The trip point is set by the number of leakage units on the sense node, which a successive-approximation search trims with the die held at 150 °C.
 
 All analog circuits are hand-written SPICE on sg13_hv devices for a vdd of 3.0 to 3.6 V. The search is SystemVerilog on vdd_core (1.08 to 1.32 V), behind level shifters.
 
@@ -24,23 +24,23 @@ vdd ──┬──────────────────┬───�
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn or extracted yet), simulated by `signoff run signoff/gunlek.toml` at the three sign-off corners. That run ends in SIGNOFF OPEN: every failure stands in `signoff/pending`. The search finds code 7 at tt, 6 at slow and 9 at fast. Rows marked pending are not built yet, or are unmet with the reason given.
+Every figure below comes from `signoff run signoff/gunlek.toml` at the three sign-off corners, run by `.ci/run` on a clean clone. leak_dac and mirror are drawn and simulated as extracted ("extracted core"); the other blocks are schematics. That run ends in SIGNOFF OPEN: every failure stands in `signoff/pending`. The search finds code 7 at tt, 6 at slow and 9 at fast. Rows marked pending are not built yet, or are unmet with the reason given. The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio) and `signoff run signoff/mirror.toml` (row gain), each with DRC, LVS and its row on the extracted netlist; leak_dac is 25,959 µm² (290.4 × 89.4 µm) and mirror 1,786 µm² (98.7 × 18.1 µm), CELL.area_um2 of those runs.
 
 Rows of the specification:
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| trimmed_trip_tt | 147 to 153 degC | 150.9 (temp=150) |  |  | schematic | met |
-| trimmed_trip | 147 to 153 degC | 150.9 (temp=150) | 150.6 (temp=150) | 150.9 (temp=150) | schematic | met |
-| trimmed_trip_stretch | 148.5 to 151.5 degC | 150.9 (temp=150) | 150.6 (temp=150) | 150.9 (temp=150) | schematic | met (stretch) |
-| midcode_sigma | ≤ 2.0 degC | 0.4736 (sigma of 40 samples) |  |  | schematic | met |
-| code0_trip | ≥ 165 degC | 170.1 | 168.4 | 172.9 | schematic | met |
-| code31_trip | ≤ 140 degC | 134.6 | 133.1 | 137.1 | schematic | met |
-| hysteresis | 8 to 16 degC | 11.75 (temp=150) | 11.75 (temp=150) | 11.75 (temp=150) | schematic | met |
-| idd_125 | ≤ 2000 nA | 19.82 (temp=125) |  |  | schematic | met |
-| idd_27 | ≤ 20 nA | 0.5163 (temp=27) |  |  | schematic | met (stretch) |
-| powerup_quiet | ≤ 0.3 V | 0.003495 (temp=-40), 0.004123 (temp=125) | 0.003351 (temp=-40), 0.003908 (temp=125) | 0.003682 (temp=-40), 0.004379 (temp=125) | schematic | met |
-| powerup_trip | ≤ 200 us | 94.25 (temp=175) | 104.7 (temp=175) | 82.85 (temp=175) | schematic | met |
+| trimmed_trip_tt | 147 to 153 degC | 151.4 (temp=150) |  |  | extracted core | met |
+| trimmed_trip | 147 to 153 degC | 151.4 (temp=150) | 151.3 (temp=150) | 151.1 (temp=150) | extracted core | met |
+| trimmed_trip_stretch | 148.5 to 151.5 degC | 151.4 (temp=150) | 151.3 (temp=150) | 151.1 (temp=150) | extracted core | met (stretch) |
+| midcode_sigma | ≤ 2.0 degC | 0.6435 (sigma of 40 samples) |  |  | extracted core | met |
+| code0_trip | ≥ 165 degC | 172.1 | 170.4 | 174.9 | extracted core | met |
+| code31_trip | ≤ 140 degC | 132.1 | 131.1 | 135.1 | extracted core | met |
+| hysteresis | 8 to 16 degC | 14.03 (temp=150) | 13.72 (temp=150) | 13.99 (temp=150) | extracted core | met |
+| idd_125 | ≤ 2000 nA | 40.64 (temp=125) |  |  | extracted core | met |
+| idd_27 | ≤ 20 nA | 0.8828 (temp=27) |  |  | extracted core | met (stretch) |
+| powerup_quiet | ≤ 0.3 V | 0.003477 (temp=-40), 0.00412 (temp=125) | 0.003349 (temp=-40), 0.003911 (temp=125) | 0.003679 (temp=-40), 0.004373 (temp=125) | extracted core | met |
+| powerup_trip | ≤ 200 us | 100.3 (temp=175) | 110.6 (temp=175) | 89.72 (temp=175) | extracted core | met |
 | model_agreement | -2 to 2 degC |  |  |  | none | pending: the Python model of errors and noise is not built yet, so no model bench exists |
 | logic_bench | ≤ 0 |  |  |  | none | pending: the search's self-checking bench around the model is not built yet; tests/logic has directed Icarus cases only |
 | logic_reset | ≤ 0 | 0 |  |  | configured | met |
@@ -54,20 +54,22 @@ The project's own rows:
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| powerup_trip_nocore | ≤ 200 us | 83.13 (temp=175 vdd_core=0) | 94.16 (temp=175 vdd_core=0) | 70.19 (temp=175 vdd_core=0) | schematic | met |
-| powerup_trip_norst | ≤ 200 us | 94.25 (temp=175) | 104.7 (temp=175) | 82.78 (temp=175) | schematic | met |
-| trimmed_trip_3v0 | 147 to 153 degC | 151.4 (temp=150) | 150.6 (temp=150) | 151.4 (temp=150) | schematic | met |
-| trimmed_trip_3v6 | 147 to 153 degC | 150.6 (temp=150) | 150.1 (temp=150) | 150.9 (temp=150) | schematic | met |
-| trim_found_above | ≥ 150 degC | 150.9 (temp=150) | 150.6 (temp=150) | 150.9 (temp=150) | schematic | met |
-| trim_next_below | ≤ 150 degC | 149.4 (temp=150) | 149.4 (temp=150) | 149.9 (temp=150) | schematic | met |
-| trim_code_error | 0 to 0 | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | schematic | met |
-| trim_flag_at_done | -0.3 to 0.3 V | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | schematic | met |
-| gmin_shift | ≤ 5 % | 0.9403 | 1.106 | 0.7817 | schematic | met |
+| powerup_trip_nocore | ≤ 200 us | 85.73 (temp=175 vdd_core=0) | 96.78 (temp=175 vdd_core=0) | 72.98 (temp=175 vdd_core=0) | extracted core | met |
+| powerup_trip_norst | ≤ 200 us | 100.3 (temp=175) | 110.6 (temp=175) | 89.72 (temp=175) | extracted core | met |
+| trimmed_trip_3v0 | 147 to 153 degC | 152.1 (temp=150) | 151.4 (temp=150) | 152.4 (temp=150) | extracted core | met |
+| trimmed_trip_3v6 | 147 to 153 degC | 150.6 (temp=150) | 149.6 (temp=150) | 151.1 (temp=150) | extracted core | met |
+| trim_found_above | ≥ 150 degC | 151.4 (temp=150) | 151.3 (temp=150) | 151.1 (temp=150) | extracted core | met |
+| trim_next_below | ≤ 150 degC | 149.6 (temp=150) | 149.8 (temp=150) | 149.9 (temp=150) | extracted core | met |
+| trim_code_error | 0 to 0 | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | extracted core | met |
+| trim_flag_at_done | -0.3 to 0.3 V | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | extracted core | met |
+| gmin_shift | ≤ 5 % | 0.2953 | 0.3539 | 0.2558 | extracted core | met |
+| dump_offset | ≤ 20 mV | 7.645 | 6.933 | 8.115 | extracted core | met |
+| reset_window | ≤ 448 us | 391.3 | 439 | 352.5 | extracted core | met |
 | schmitt_supply | -3 to 3 % | 0.008238 (temp=150) | -0.007825 (temp=150) | 0.01722 (temp=150) | schematic | met |
 | schmitt_ratio | 1.9 to 3.5 | 2.632 (temp=150) | 2.683 (temp=150) | 2.556 (temp=150) | schematic | met |
 | blanking_125 | ≥ 50 us | 81.05 (temp=125) | 93.14 (temp=125) | 66.24 (temp=125) | schematic | met |
 | blanking_175 | ≤ 120 us | 73.84 (temp=175) | 85.01 (temp=175) | 60.3 (temp=175) | schematic | met |
-| supply_step_quiet | ≤ 0.3 V | 1.485e-06 (step_v=0.3 temp=125), 1.402e-06 (step_v=0.3 temp=140), 1.44e-06 (step_v=0.6 temp=125), 1.671e-06 (step_v=0.6 temp=140) | 1.389e-06 (step_v=0.3 temp=125), 1.339e-06 (step_v=0.3 temp=140), 1.326e-06 (step_v=0.6 temp=125), 1.566e-06 (step_v=0.6 temp=140) | 1.435e-06 (step_v=0.3 temp=125), 2.238e-06 (step_v=0.3 temp=140), 1.978e-06 (step_v=0.6 temp=125), 2.131e-06 (step_v=0.6 temp=140) | schematic | met |
+| supply_step_quiet | ≤ 0.3 V | 1.479e-06 (step_v=0.3 temp=125), 1.733e-06 (step_v=0.3 temp=140), 1.444e-06 (step_v=0.6 temp=125), 1.678e-06 (step_v=0.6 temp=140) | 1.397e-06 (step_v=0.3 temp=125), 1.19e-06 (step_v=0.3 temp=140), 1.329e-06 (step_v=0.6 temp=125), 1.48e-06 (step_v=0.6 temp=140) | 1.439e-06 (step_v=0.3 temp=125), 2.008e-06 (step_v=0.3 temp=140), 1.979e-06 (step_v=0.6 temp=125), 2.134e-06 (step_v=0.6 temp=140) | extracted core | met |
 
 Generated by tools/results_table.py from the values of `signoff run signoff/gunlek.toml`.
 
