@@ -455,6 +455,15 @@ Fine trip sweep started high
    nodeset on the Schmitt trigger's nodes did not help. The fine sweep now
    starts 20 °C below the trip, beneath the falling trip.
 
+A schematic fault that no longer reaches the simulation
+   The planted fault that swapped group 4's select lines patched
+   cells/leak_dac.spice. Since leak_dac is simulated as extracted, signoff
+   refused the patched schematic against the drawn netlist and the fault
+   gave an error instead of a catch. The DAC's slips are now planted in the
+   layout script (``signoff/leak_dac.toml``), and the circuit fault of
+   ``signoff/gunlek.toml`` wires the second segment of the load in parallel
+   with the first, which code31_trip must catch.
+
 Supply step
 ~~~~~~~~~~~
 
