@@ -24,7 +24,8 @@ creplica replica_flag 0 1p
 
 .control
 * start from the power-up ramp, because the operating point does not
-* converge at 27 degC, and run until the sense node has settled
+* converge at 27 degC. At 27 degC the sense node is still settling at 10 ms,
+* so the current there is a lower bound.
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out
 * A largest step of 100 ns carries the transient past the blanking edge,
 * where larger ones stop on a too-small time step at some temperatures.

@@ -342,8 +342,8 @@ Operating point at 27 °C
    With every branch at femtoamperes, ngspice's operating point does not
    converge at 27 °C, and its transient fallback leaves the start-up block
    blanking and s 1.5 V low. The idd bench therefore starts from the
-   power-up ramp and reads the current after 20 ms (the 10 ms value is
-   printed beside it).
+   power-up ramp and averages the current over the last millisecond of
+   10 ms (the 5 ms value is printed beside it).
 
 Schmitt trigger after power-up
    The comparator node was held only by leakage after power-up, and the

@@ -24,9 +24,9 @@ First review
        recovers from a group moved off d overshoots VTH+, and the search ends
        two codes low.
      - High
-     - trial_rst covers the first 112 of 128 cycles, about 5.6 τ_s at the
-       typical corner (τ_s measured at 198 µs), and the flag is sampled in
-       the last cycle.
+     - trial_rst covers the first 224 of 288 cycles, 5.1 τ_s at code 0 at
+       the slow corner (τ_s measured at 439 µs), and the flag is sampled
+       64 cycles after the release (see R15).
      - ``trimmed_trip`` at every corner. The trim bench prints the rising
        trip points of the found code and both neighbours, and the own rows
        ``trim_found_above`` and ``trim_next_below`` hold the result to the
@@ -106,7 +106,7 @@ First review
    * - R11
      - The flag stays latched after the search when bit 0 tripped.
      - Medium
-     - The search applies the result with one more 112-cycle reset window
+     - The search applies the result with one more 224-cycle reset window
        before done rises.
      - Own row ``trim_flag_at_done``: the flag as done rises, at every
        corner.
