@@ -24,8 +24,8 @@ creplica replica_flag 0 1p
 
 .control
 * start from the power-up ramp, because the operating point does not
-* converge at 27 degC. At 27 degC the sense node is still settling at 10 ms,
-* so the current there is a lower bound.
+* converge at 27 degC. The 5 ms value is printed beside the 10 ms average
+* to show how far the sense node has settled.
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out
 * A largest step of 100 ns carries the transient past the blanking edge,
 * where larger ones stop on a too-small time step at some temperatures.
