@@ -464,6 +464,16 @@ A schematic fault that no longer reaches the simulation
    ``signoff/gunlek.toml`` wires the second segment of the load in parallel
    with the first, which code31_trip must catch.
 
+Two drawings at once
+   In the clean-clone CI run of 855e940, the layout fault
+   dac_unit_in_wrong_group failed to build instead of being caught: the
+   kit's PCell library writes and then removes a file of fixed name in the
+   temporary folder while it loads, and the two faults of
+   ``signoff/leak_dac.toml`` were drawn side by side, so one drawing found
+   the file gone. layout/draw.py now gives each run a temporary folder of its
+   own. ``signoff run signoff/leak_dac.toml`` on a clean copy then caught
+   both layout faults.
+
 Supply step
 ~~~~~~~~~~~
 

@@ -1,7 +1,10 @@
 # Layouts of leak_dac and mirror
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -9,6 +12,12 @@ sys.path += [str(KLAYOUT_TECH / "python"), str(KLAYOUT_TECH / "python" / "pycell
 
 import klayout.db as db  # noqa: E402
 import pya  # noqa: E402,F401  The kit's PCell library is written against pya.
+
+# The kit's PCell library writes and removes a fixed-name file in the temporary folder
+# while it loads, so two drawings at once (planted faults are built side by side) race
+# on it; each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="gunlek-draw-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 GRID = 0.005
