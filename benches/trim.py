@@ -137,6 +137,13 @@ def main():
         print(f"trim: the extracted netlist of {', '.join(missing)} is missing from {os.environ['SIGNOFF_NETLIST']}; "
               "run make extract, and keep the layout and extracted keys in signoff/gunlek.toml", file=sys.stderr)
         return 1
+    # Refuse any other die temperature, since the search is defined at 150 degC and
+    # a run without the rows' temperature (a mismatch run, say) gets the corner's own
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None or abs(float(temperature) - 150) > 1e-6:
+        print(f"trim: the search runs with the die at 150 degC, not at {temperature}; "
+              "run it with --at temp=150", file=sys.stderr)
+        return 1
     if not os.path.exists(os.path.join(ROOT, "build", "trim_sar_cosim.vvp")):
         print("trim: build/trim_sar_cosim.vvp is missing (make build/trim_sar_cosim.vvp)", file=sys.stderr)
         return 1

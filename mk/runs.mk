@@ -57,7 +57,7 @@ mismatch-sweeps: build/trim_sar_cosim.vvp extract
 mismatch-trim: build/trim_sar_cosim.vvp extract
 	@mkdir -p build/mismatch
 	@echo "mismatch: trim at tt, $(TRIM_SAMPLES) samples"
-	@signoff sim signoff/gunlek.toml trim --corner tt --samples $(TRIM_SAMPLES) \
+	@signoff sim signoff/gunlek.toml trim --corner tt --samples $(TRIM_SAMPLES) --at temp=150 \
 	  --out build/mismatch/trim.tt > build/mismatch/trim.tt.log 2>&1 \
 	  || { echo "mismatch: the trim run failed, see build/mismatch/trim.tt.log"; exit 1; }
 	@grep -E "^trim " build/mismatch/trim.tt.log || { echo "mismatch: the trim run printed no figures"; exit 1; }
