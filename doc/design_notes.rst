@@ -319,6 +319,55 @@ Every sample meets the code rows, and 3σ of the mid-code trip is at most
 1.75 °C against the specification's 6 °C. The trips are read from sweeps in
 0.25 °C steps, so single figures carry ±0.125 °C.
 
+``make mismatch-trim`` runs the trim bench at tt on the nominal die and on
+five mismatched dies (seeds 1 to 5 of ``signoff sim signoff/gunlek.toml trim
+--corner tt --samples 5 --at temp=150``, extracted core). Every die found
+code 7, as the nominal one did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Code
+     - Rising trip (°C)
+     - Falling trip (°C)
+     - Next code's rising trip (°C)
+   * - nominal
+     - 7
+     - 151.41
+     - 137.38
+     - 149.61
+   * - sample 1
+     - 7
+     - 151.30
+     - 137.38
+     - 149.51
+   * - sample 2
+     - 7
+     - 150.32
+     - 135.88
+     - 148.50
+   * - sample 3
+     - 7
+     - 150.86
+     - 136.88
+     - 149.06
+   * - sample 4
+     - 7
+     - 150.66
+     - 136.88
+     - 148.85
+   * - sample 5
+     - 7
+     - 151.25
+     - 137.38
+     - 149.45
+
+All five dies trim to within 150.3 and 151.3 °C, inside 150 ±3 °C. They
+all land on the same code because the kit's mismatch moves the trip by
+about 0.6 °C (σ) while a code step is about 1.8 °C here. The falling trips
+come from sweeps in 0.25 °C steps and the rising ones from 0.01 °C steps.
+
 No published figure for the spread of junction leakage between units of
 one array was found. The nearest published figure is die to die: in
 "Diode Leakage Current Based Low Power, On-chip High Temperature Sensor
@@ -463,6 +512,13 @@ A schematic fault that no longer reaches the simulation
    layout script (``signoff/leak_dac.toml``), and the circuit fault of
    ``signoff/gunlek.toml`` wires the second segment of the load in parallel
    with the first, which code31_trip must catch.
+
+Mismatched trims at 27 °C
+   The first ``make mismatch-trim`` on this design gave code 31 on all five
+   mismatched dies and then failed in its sweeps. A run with samples drops
+   the rows' temperature, so the search ran with the die at 27 °C, where
+   the flag never rises. The make target now passes ``--at temp=150``, and
+   the trim bench refuses any other die temperature with a message.
 
 Two drawings at once
    In the clean-clone CI run of 855e940, the layout fault
