@@ -8,6 +8,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/runs.mk
+include mk/model.mk
 
 .PHONY: all trim sim signoff test lock clean
 

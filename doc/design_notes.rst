@@ -325,8 +325,178 @@ one array was found. The nearest published figure is die to die: in
 Circuit" (Huque, Islam, Blalock and Tolbert), the discussion of its Fig. 2
 reports a 20 °C offset between measured and simulated leakage of one diode.
 At the measured slope of 0.068 /K that is a factor of about 3.9 in leakage.
-The model of errors, which is not built yet, is to carry that as an
-estimate of the die-level spread, labelled as one.
+The model's population carries that as an estimate of the die-level spread,
+labelled as one (see the model below).
+
+Model of errors and noise
+-------------------------
+
+The model in ``model/`` predicts the rising trip of every code from block
+runs at the same corner. Code n trips where
+
+.. code-block:: text
+
+   (2 + n) I_u(T) G(T) R_L(T) = VTH+(T)
+
+and releases where the same product falls to VTH−(T). The search keeps the
+largest code whose rising trip lies above 150 °C, and the model runs it bit
+by bit as the logic does. The unit current has the form of JUNCAP2 (the
+JUNCAP2 200.5 model that the kit's PSP 103.6 models contain, its temperature
+scaling of the ideal and Shockley-Read-Hall currents):
+
+.. code-block:: text
+
+   I_u(T)   = I_diff ftd(T, Eg_area)^2 + I_gen ftd(T, Eg_gen)
+   ftd(T)   = (T / Tr)^1.5 exp((Eg(Tr) / k Tr − Eg(T) / k T) / 2)
+   Eg(T)    = Eg − 7.02e-4 T^2 / (1108 + T)
+
+Tr is 150 °C, so I_diff and I_gen are each term's share at 150 °C. Eg_area
+is 1.1984 V, PHIGBOT of the kit's hv NMOS. Eg_gen is fitted and carries the
+generation and tunnelling currents of the area and the combed edge together.
+G, ln R_L, VTH+ and VTH− are quadratics in temperature.
+
+The ``model`` bench (``signoff sim signoff/gunlek.toml model --corner C``)
+runs, at 110 to 185 °C in 5 °C steps:
+
+- the Schmitt trigger alone, its input swept up and down in 1 mV steps
+  through 5 MΩ, for VTH+ and VTH−;
+- leak_dac and mirror with out held at VTH+ of that temperature, at the code
+  whose output current comes nearest the load's current there, and rload
+  alone held at VTH+, for I_u, G and R_L at the bias of a trip.
+
+It then fits the model, sweeps the whole circuit over temperature at codes
+0, 8, 16, 24 and 31 in 0.25 °C steps, and runs .noise. Its figures at each
+corner (extracted core, ``make model-params``, which wrote
+``model/params/``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trip_error_c, model minus transistors (°C)
+     - +0.30 (code 8)
+     - +0.38 (code 16)
+     - −0.46 (code 31)
+   * - Error at codes 0 / 8 / 16 / 24 / 31 (°C)
+     - −0.08 / +0.30 / +0.22 / +0.07 / −0.25
+     - −0.11 / +0.30 / +0.38 / +0.10 / −0.38
+     - −0.03 / +0.32 / +0.24 / +0.10 / −0.46
+   * - I_diff / I_gen at 150 °C (pA)
+     - 93.6 / 47.6
+     - 93.2 / 39.9
+     - 95.4 / 52.9
+   * - Eg_gen (V)
+     - 0.893
+     - 0.887
+     - 0.882
+   * - Largest residual of the leakage fit (%)
+     - 2.3
+     - 2.0
+     - 2.0
+   * - G, R_L (MΩ), VTH+ (V), VTH− (V) at 150 °C
+     - 31.90, 27.06, 1.214, 0.475
+     - 31.75, 33.83, 1.278, 0.492
+     - 31.98, 20.30, 1.162, 0.466
+   * - Code found, its trip and hysteresis (°C)
+     - 7, 151.42, 13.8
+     - 6, 151.53, 13.6
+     - 10, 150.08, 13.9
+   * - Run time of the bench (s)
+     - 73
+     - 65
+     - 70
+
+The residual of the leakage fit comes from the bias of s. Each block run
+sits at the code nearest a trip, and s moves by up to 0.2 V between them,
+which moves the units' generation current by about 2 %. On one code (code 8
+at every temperature, printed by the bench as ``unit_fit_code8_residual_pct``)
+the same form leaves 0.05 % at tt and slow and 0.13 % at fast. A single
+activation energy fitted at 135, 150 and 170 °C puts the trip of code 0
+0.70, 0.52 and 1.34 °C from the JUNCAP2 form at tt, slow and fast.
+
+At the fast corner the model keeps code 10 (150.08 °C) where the trim bench
+finds code 9, because the trip of code 10 lies 0.1 °C below 150 °C on
+transistors, within the model's error.
+
+The planted fault ``code_bits_swapped`` gives the shifters of code bits 3 and
+4 each other's input at the analog top, so the DAC steers 18 units at code 8
+and 10 at code 16. The model takes the code as written, and trip_error_c
+becomes +8.80, +8.80 and +8.82 °C at tt, slow and fast (``signoff sim`` of
+the model bench on a patched copy), against the limit of ±2 °C.
+
+Population
+~~~~~~~~~~
+
+``make model-population`` runs the bench's block runs at 150 °C over 100
+fixed-seed mismatch samples at tt (``signoff sim -j 1 model/population.toml
+model_blocks --samples 100``). Their spread, written to
+``model/params/spread.json``, is 3.77 % in G, 0.08 % in R_L, 1.43 % in VTH+
+and 3.24 % in VTH−. Every die of the population draws those quantities with
+their measured covariance, and a die-level leakage factor that is an
+estimate: the published 20 °C offset (see Mismatch) taken as three sigma of
+a log-normal spread, σ(ln I) = 0.453. Each unit of a die leaks alike,
+because no figure for the spread within an array was found. The trimmed trip
+of 10,000 dies (seed 1) at each corner's parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Mean, σ (°C)
+     - 150.8, 0.70
+     - 150.9, 0.76
+     - 150.7, 0.66
+   * - Range (°C)
+     - 147.5 to 157.1
+     - 146.0 to 155.6
+     - 150.0 to 159.8
+   * - Within ±3 °C, outside (%)
+     - 98.5, 1.5
+     - 98.0, 2.0
+     - 98.9, 1.1
+   * - Within ±1.5 °C, outside (%)
+     - 86.4, 13.6
+     - 82.7, 17.3
+     - 90.3, 9.7
+   * - Dies with no code above 150 °C
+     - 3
+     - 10
+     - 0
+   * - Leakage range for ±3 °C, relative to the typical die
+     - 0.24 to 1.99
+     - 0.22 to 1.79
+     - 0.30 to 2.41
+   * - Leakage range for ±1.5 °C
+     - 0.27 to 1.11
+     - none (the typical die trims to 151.53 °C)
+     - 0.33 to 1.21
+
+The leakage ranges hold mismatch at zero. Above the upper end the search
+lands on code 1 or 0, whose steps are 3.9 and 5.5 °C (review R17). Below
+the lower end even code 31 trips above 153 °C. You can draw dies of the
+population for a testbench with ``python3 -m model.dies``.
+
+Chatter
+~~~~~~~
+
+The chatter risk is an estimate from .noise, because ngspice's devices are
+silent in transient. The bench runs .noise from 0.1 Hz to 1 GHz on the sense
+chain and the Schmitt trigger at the code that the model finds, 0.5 °C above
+its rising trip, where the flag is high and only that state exists. The
+noise at the Schmitt input is 1.62, 1.70 and 1.55 mV rms at tt, slow and
+fast, or 18, 18 and 19 m°C against the slope of out over VTH+. The two
+diodes of the mirror's input stack give most of it, and the load's rhigh gives
+0.14 mV of thermal noise. No entry of the run is negative or not a number,
+including the DAC's fully-on transmission gates. A false release needs out
+to fall by VTH+ − VTH− (0.74 V at tt), about 450 σ, so Rice's rate with the
+spectrum's rms frequency gives a chance of 10^-45000 within ten years. The
+hysteresis, not the noise, sets the release.
 
 Design failures
 ---------------

@@ -218,8 +218,9 @@ Review of the first circuit as built
      - README.md and the design notes state which devices the mismatch
        runs vary, and the notes give the published die-level estimate that
        the model is to carry.
-     - ``make mismatch``, recorded in the design notes. The population of
-       the model is not built yet (pending ``model``).
+     - ``make mismatch``, recorded in the design notes, and ``make
+       model-population``, whose dies carry the published estimate as a
+       die-level leakage spread, labelled as one.
    * - R17
      - The steps from code 0 to 1 and 1 to 2 are 5.3 and 3.7 °C, so a die
        with 2.4 to 3.3 times the typical leakage trims outside ±3 °C.
@@ -227,8 +228,9 @@ Review of the first circuit as built
      - None inside the specification's DAC. The model's population is to
        give the fraction of dies outside ±3 °C, and the datasheet the range
        of leakage over which ±3 °C holds.
-     - Waits for the model and the datasheet (pending ``model`` and
-       ``datasheet``).
+     - ``make model-population`` gives the fraction of dies outside ±3 °C
+       and the range of leakage over which ±3 °C holds, recorded in the
+       design notes. The datasheet waits (pending ``datasheet``).
    * - R18
      - Power-up was judged at code 16 only.
      - Medium

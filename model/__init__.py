@@ -1,0 +1,1 @@
+"""Gunlek model of errors and noise."""

@@ -1,0 +1,455 @@
+"""Model bench: block runs, the fit, and the model against code sweeps."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+from model import leakage, noise, params as parameters, trips  # noqa: E402
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|failed to load|meas.* failed!", re.M)
+
+# Block runs span the rising and falling trips of every code at every corner
+GRID_C = list(range(110, 190, 5))
+FIT_POINTS_C = (135, 150, 170)
+
+# Code sweeps on transistors, each from below its falling trip
+SWEEPS = {0: (130, 215), 8: (115, 200), 16: (115, 200), 24: (105, 190), 31: (95, 170)}
+SWEEP_STEP_C = 0.25
+
+# The chain runs at the code whose output lies nearest VTH+, starting from code 8
+START_CODE = 8
+
+# Schmitt input sweeps, in 1 mV steps
+SCHMITT_RANGE_V = (0.1, 1.9)
+
+DRAWN = ("leak_dac", "mirror")
+
+
+class BenchError(Exception):
+    pass
+
+
+def code_drive(code_parameter="code"):
+    """Select lines driven from vdd through 10 kohm, as a shifter output would."""
+    lines = [f".param b4={{floor({code_parameter}/16)-2*floor({code_parameter}/32)}}"
+             f" b3={{floor({code_parameter}/8)-2*floor({code_parameter}/16)}}",
+             f".param b2={{floor({code_parameter}/4)-2*floor({code_parameter}/8)}}"
+             f" b1={{floor({code_parameter}/2)-2*floor({code_parameter}/4)}}",
+             f".param b0={{{code_parameter}-2*floor({code_parameter}/2)}}"]
+    for bit in range(5):
+        lines.append(f"vs{bit} s{bit} 0 {{vdd*b{bit}}}")
+        lines.append(f"vb{bit} sb{bit} 0 {{vdd*(1-b{bit})}}")
+        lines.append(f"rs{bit} s{bit} sel{bit} 10k")
+        lines.append(f"rb{bit} sb{bit} selb{bit} 10k")
+    return "\n".join(lines)
+
+
+SCHMITT_DECK = """\
+* supply, and the input through 5 Mohm into a small node capacitance
+vsup vdd 0 {{vdd}}
+vin src 0 0.3
+rsrc src in 5meg
+cin in 0 0.2p
+
+* resets released, flag loaded
+vblank blank 0 0
+vtrial trial 0 0
+xdut in flag blank trial vdd 0 schmitt
+cflag flag 0 1p
+
+.control
+set failed = 0
+{steps}
+if $failed = 1
+  echo "schmitt: FAILED, a threshold was not found"
+end
+.endc
+"""
+
+SCHMITT_STEP = """
+* thresholds at {temp} degC
+option temp = {temp}
+dc vin {low} {high} 1m
+let rise = -1
+meas dc rise when v(flag)={half} rise=1
+set vth_rise = "$&rise"
+dc vin {high} {low} -1m
+let fall = -1
+meas dc fall when v(flag)={half} fall=1
+if $vth_rise < 0
+  set failed = 1
+end
+if fall < 0
+  set failed = 1
+end
+echo "vth_rise_at_{temp} = $vth_rise"
+echo "vth_fall_at_{temp} = $&fall"
+"""
+
+CHAIN_DECK = """\
+.param code={start} vth=1.2
+vsup vdd 0 {{vdd}}
+{drive}
+vpre pre_n vdd 0
+
+* DAC and mirror, with out held at VTH+ through an ammeter, as at a trip
+xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
+vis s dac_s 0
+vid d dac_d 0
+xmir vdd s d mir_out pre_n mirror
+vio mir_out held 0
+vheld held 0 {{vth}}
+
+* load alone, held at VTH+
+vload load_source 0 {{vth}}
+vil load_source load_top 0
+xload load_top 0 rload
+
+.control
+{steps}
+.endc
+"""
+
+# At each temperature the chain runs first at the start code, and then at the
+# code whose output current comes nearest the load current at VTH+, so that s
+# and the mirror sit at the bias of a trip.
+CHAIN_STEP = """
+* chain at {temp} degC
+alterparam vth = {vth}
+alterparam code = {start}
+reset
+option temp = {temp}
+op
+echo "chain_start_is_at_{temp} = $&vis#branch"
+let code = floor({units_start} * vil#branch / vio#branch - {fixed} + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 31
+  let code = 31
+end
+set code = "$&code"
+alterparam code = $code
+reset
+option temp = {temp}
+op
+echo "chain_code_at_{temp} = $code"
+echo "chain_is_at_{temp} = $&vis#branch"
+echo "chain_iout_at_{temp} = $&vio#branch"
+echo "chain_iload_at_{temp} = $&vil#branch"
+echo "chain_s_at_{temp} = $&v(s)"
+"""
+
+SWEEP_DECK = """\
+.include "$ROOT/benches/supplies.cir"
+.include "$ROOT/benches/code_drive.cir"
+
+.control
+set wr_singlescale
+set wr_vecnames
+save flag vdd_source
+{steps}
+let supply = v(vdd_source)[0]
+echo "vdd_v = $&supply"
+.endc
+"""
+
+SWEEP_STEP = """
+* sweep up at code {code}
+alterparam code = {code}
+reset
+dc temp {low} {high} {step}
+wrdata code{code}.dat v(flag)
+"""
+
+NOISE_DECK = """\
+.param code={code}
+vsup vdd 0 {{vdd}} ac 1
+{drive}
+vpre pre_n vdd 0
+
+* sense chain into the Schmitt trigger, resets released through 10 kohm
+xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
+xmir vdd s d out pre_n mirror
+xload out 0 rload
+rblank blank 0 10k
+rtrial trial 0 10k
+xschmitt out flag blank trial vdd 0 schmitt
+cflag flag 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+* The noise analysis solves its own operating point, which needs more
+* iterations than the default 100 with the Schmitt trigger latched.
+option temp = {temp} itl1=1000
+op
+echo "noise_out_v = $&v(out)"
+echo "noise_flag_v = $&v(flag)"
+noise v(out) vsup dec 10 {low} {high} 1
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
+setplot noise2
+print all
+.endc
+"""
+
+
+def deck(title, body, code=None, top=True):
+    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    if top:
+        lines.append(f'.include "{ROOT}/cells/gunlek.spice"')
+    if code is not None:
+        lines.append(f".param code={code}")
+    return "\n".join(lines) + "\n" + body.replace("$ROOT", ROOT) + "\n.end\n"
+
+
+def run(folder, name, text):
+    """Run one deck with ngspice in the run folder and return its log."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"model: running {name}.sp", flush=True)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "ROOT": ROOT})
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}.sp failed (exit {result.returncode}): " + "; ".join(errors[-5:]))
+    if "source stepping failed" in log:
+        raise BenchError(f"{name}.sp: an operating point did not converge")
+    return log
+
+
+def values_of(folder, name):
+    return measure.read_values(os.path.join(folder, f"{name}.log"))
+
+
+def need(values, name, log):
+    try:
+        return measure.need(values, name, log)
+    except measure.MeasureError as error:
+        raise BenchError(str(error))
+
+
+def missing_extractions(netlist):
+    with open(netlist) as handle:
+        text = handle.read()
+    return [cell for cell in DRAWN if not re.search(rf"^\* {cell}, extracted by .*\n(\*.*\n)*\.subckt {cell} ", text, re.M)]
+
+
+# Block runs
+
+def schmitt_runs(folder, temperatures, supply):
+    steps = "".join(SCHMITT_STEP.format(temp=t, low=SCHMITT_RANGE_V[0], high=SCHMITT_RANGE_V[1], half=supply / 2)
+                    for t in temperatures)
+    text = deck("Gunlek model: Schmitt thresholds over temperature",
+                SCHMITT_DECK.format(steps=steps), top=False)
+    log = run(folder, "schmitt", text)
+    if "schmitt: FAILED" in log:
+        raise BenchError("schmitt.sp: a threshold was not found")
+    values = values_of(folder, "schmitt")
+    rise = [need(values, f"vth_rise_at_{t}", "schmitt.log") for t in temperatures]
+    fall = [need(values, f"vth_fall_at_{t}", "schmitt.log") for t in temperatures]
+    if not all(0 < low < high for low, high in zip(fall, rise)):
+        raise BenchError("schmitt.log: a threshold is missing or VTH- is not below VTH+")
+    return rise, fall
+
+
+def chain_runs(folder, temperatures, thresholds):
+    steps = "".join(CHAIN_STEP.format(temp=t, start=START_CODE, units_start=START_CODE + trips.FIXED_UNITS,
+                                      vth=vth, fixed=trips.FIXED_UNITS)
+                    for t, vth in zip(temperatures, thresholds))
+    text = deck("Gunlek model: sense chain over temperature",
+                CHAIN_DECK.format(start=START_CODE, drive=code_drive(), steps=steps), top=False)
+    run(folder, "chain", text)
+    values = values_of(folder, "chain")
+    rows = []
+    for t, vth in zip(temperatures, thresholds):
+        code = int(round(need(values, f"chain_code_at_{t}", "chain.log")))
+        sense = need(values, f"chain_is_at_{t}", "chain.log")
+        output = need(values, f"chain_iout_at_{t}", "chain.log")
+        load = need(values, f"chain_iload_at_{t}", "chain.log")
+        if not (sense > 0 and output > 0 and load > 0):
+            raise BenchError(f"chain.log: at {t} degC the chain carries no forward current")
+        start = need(values, f"chain_start_is_at_{t}", "chain.log")
+        rows.append({"temp_c": t, "code": code, "unit_a": sense / (code + trips.FIXED_UNITS),
+                     "unit_start_code_a": start / (START_CODE + trips.FIXED_UNITS),
+                     "gain": output / sense, "load_ohm": vth / load,
+                     "s_v": need(values, f"chain_s_at_{t}", "chain.log")})
+    return rows
+
+
+def fit(temperatures, chain, rise, fall):
+    """The model's parameters from the block runs."""
+    try:
+        unit = [row["unit_a"] for row in chain]
+        fitted = {"leakage": leakage.fit_unit_current(temperatures, unit),
+                  "leakage_start_code": leakage.fit_unit_current(temperatures,
+                                                                 [row["unit_start_code_a"] for row in chain]),
+                  "gain": trips.fit_smooth(temperatures, [row["gain"] for row in chain]),
+                  "load": trips.fit_smooth(temperatures, [row["load_ohm"] for row in chain], logarithmic=True),
+                  "vth_rise": trips.fit_smooth(temperatures, rise),
+                  "vth_fall": trips.fit_smooth(temperatures, fall)}
+        points = [temperatures.index(t) for t in FIT_POINTS_C]
+        fitted["single_activation"] = leakage.fit_single_activation(FIT_POINTS_C, [unit[i] for i in points])
+    except (leakage.FitError, trips.TripError, ValueError) as error:
+        raise BenchError(f"the fit failed: {error}")
+    fitted["block_runs"] = [{**row, "vth_rise_v": r, "vth_fall_v": f} for row, r, f in zip(chain, rise, fall)]
+    return fitted
+
+
+def single_activation_error(fitted):
+    """Trip of code 0 with one activation energy, minus the JUNCAP2 form's."""
+    die = trips.Die(fitted)
+    single = trips.Die(fitted)
+    single.unit_current = lambda t: leakage.single_activation_current(t, fitted["single_activation"])
+    return single.trip(0) - die.trip(0)
+
+
+# Transistor runs
+
+def code_sweeps(folder):
+    steps = "".join(SWEEP_STEP.format(code=code, low=low, high=high, step=SWEEP_STEP_C)
+                    for code, (low, high) in SWEEPS.items())
+    first = next(iter(SWEEPS))
+    run(folder, "sweeps", deck("Gunlek model: trip points on transistors", SWEEP_DECK.format(steps=steps), code=first))
+    supply = need(values_of(folder, "sweeps"), "vdd_v", "sweeps.log")
+    found = {}
+    for code, span in SWEEPS.items():
+        path = os.path.join(folder, f"code{code}.dat")
+        try:
+            found[code] = measure.trip_point(measure.read_table(path), supply, True, path=f"code{code}.dat", span=span)
+        except measure.MeasureError as error:
+            raise BenchError(str(error))
+    return found
+
+
+def noise_run(folder, die, code, supply):
+    """Output noise at the Schmitt input half a degree above the rising trip, flag high."""
+    temperature = die.trip(code) + 0.5
+    text = deck("Gunlek model: noise at the Schmitt input near the trip",
+                NOISE_DECK.format(code=code, drive=code_drive(), temp=f"{temperature:.3f}",
+                                  low=noise.BAND_HZ[0], high=noise.BAND_HZ[1]), top=False)
+    log = run(folder, "noise", text)
+    values = values_of(folder, "noise")
+    spectrum = measure.read_table(os.path.join(folder, "noise_spectrum.dat"))
+    try:
+        if not need(values, "noise_flag_v", "noise.log") > supply / 2:
+            raise BenchError("noise.log: the flag is low half a degree above the model's trip")
+        return noise.estimate(log, values, spectrum, die, code, temperature)
+    except noise.NoiseError as error:
+        raise BenchError(str(error))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name} = {value}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Gunlek model bench")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="run the block runs at 150 degC alone, for the mismatch population")
+    options = parser.parse_args(arguments)
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("model: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
+        return 2
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+        missing = missing_extractions(os.environ["SIGNOFF_NETLIST"])
+    except (KeyError, ValueError, OSError) as error:
+        print(f"model: cannot read the corner's supply or netlist: {error}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"model: the extracted netlist of {', '.join(missing)} is missing from {os.environ['SIGNOFF_NETLIST']}; "
+              "run make extract", file=sys.stderr)
+        return 1
+
+    try:
+        if options.blocks_only:
+            rise, fall = schmitt_runs(folder, [150], supply)
+            chain = chain_runs(folder, [150], rise)[0]
+            print_figures({"unit_current_150_pa": 1e12 * chain["unit_a"], "gain_150": chain["gain"],
+                           "load_150_mohm": 1e-6 * chain["load_ohm"], "vth_rise_150_v": rise[0],
+                           "vth_fall_150_v": fall[0], "chain_code_150": chain["code"]})
+            return 0
+
+        # Fit the model to the block runs
+        rise, fall = schmitt_runs(folder, GRID_C, supply)
+        chain = chain_runs(folder, GRID_C, rise)
+        fitted = fit(GRID_C, chain, rise, fall)
+        fitted["corner"] = os.environ.get("SIGNOFF_CORNER", "unknown")
+        fitted["vdd_v"] = supply
+        die = trips.Die(fitted)
+        rising = die.trips()
+        falling = die.trips(rising=False)
+        code = trips.search(rising)
+        if code is None:
+            raise BenchError("the model finds no code whose rising trip lies above 150 degC")
+        single_error = single_activation_error(fitted)
+
+        # Compare with the transistors
+        measured = code_sweeps(folder)
+        errors = {number: rising[number] - trip for number, trip in measured.items()}
+        worst = max(errors.values(), key=abs)
+
+        # Estimate the chatter risk at the trimmed code
+        chatter = noise_run(folder, die, code, supply)
+    except (BenchError, trips.TripError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        print("model: FAILED, no figures printed", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(folder, "params.json"), "w") as handle:
+        json.dump(parameters.document(fitted), handle, indent=1)
+        handle.write("\n")
+
+    figures = {"trip_error_c": worst}
+    for number, error in errors.items():
+        figures[f"trip_transistor_code{number}_c"] = measured[number]
+        figures[f"trip_error_code{number}_c"] = error
+    for number, trip in enumerate(rising):
+        figures[f"trip_model_code{number}_c"] = trip
+    figures.update({
+        "trim_code": code, "trim_trip_c": rising[code], "release_model_trim_c": falling[code],
+        "hyst_model_trim_c": rising[code] - falling[code],
+        "unit_diffusion_150_pa": 1e12 * fitted["leakage"]["diffusion_a"],
+        "unit_generation_150_pa": 1e12 * fitted["leakage"]["generation_a"],
+        "unit_area_bandgap_v": fitted["leakage"]["area_bandgap_v"],
+        "unit_generation_bandgap_v": fitted["leakage"]["generation_bandgap_v"],
+        "unit_fit_residual_pct": fitted["leakage"]["residual_pct"],
+        "unit_fit_code8_residual_pct": fitted["leakage_start_code"]["residual_pct"],
+        "unit_fit_code8_generation_bandgap_v": fitted["leakage_start_code"]["generation_bandgap_v"],
+        "single_ea_ev": fitted["single_activation"]["activation_ev"],
+        "single_ea_error_code0_c": single_error,
+        "gain_150": float(die.gain(150.0)),
+        "gain_fit_residual_pct": fitted["gain"]["residual_pct"],
+        "load_150_mohm": float(1e-6 * die.load(150.0)),
+        "load_fit_residual_pct": fitted["load"]["residual_pct"],
+        "vth_rise_150_v": float(die.threshold(150.0)),
+        "vth_fall_150_v": float(die.threshold(150.0, rising=False)),
+        "vth_fit_residual_pct": max(fitted["vth_rise"]["residual_pct"], fitted["vth_fall"]["residual_pct"]),
+    })
+    figures.update(chatter)
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

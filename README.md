@@ -109,7 +109,7 @@ Run the trim search at the typical corner and print the code and the trimmed tri
 
     make trim
 
-Run the tests (the lock, the measurement code, the layout rule script and the search's Icarus cases):
+Run the tests (the lock, the measurement code, the model, the layout rule script and the search's Icarus cases):
 
     make test
 
@@ -125,10 +125,20 @@ Both commands build what they need into `build/` first. Other targets:
 | `make crossings` | Each block's shortest bench at the crossings of `crossings/crossings.toml` (not run in CI) |
 | `make mismatch` | The midcode and codes benches over 100 mismatch samples at each corner, and the trim bench on five mismatched dies at tt (not run in CI) |
 | `make lock` | Compares `signoff/gunlek.limits.toml` with the locked limits |
+| `make model-params` | Runs the model bench at tt, slow and fast and writes its fitted parameters to `model/params/` (not run in CI) |
+| `make model-population` | The model's block runs over 100 mismatch samples at tt, then the trim residual of 10,000 dies at each corner (not run in CI) |
 
 The mismatch samples draw the kit's mismatch of every MOS (threshold, mobility, width and length), of the resistors and of the MIM capacitors. The kit does not mismatch junction leakage, so the mismatch rows cover the mirror, the load and the Schmitt trigger, not the leakage units.
 
 CI runs `.ci/run`, which installs its system packages, runs `make test`, then `make rules` and `make signoff`.
+
+## Model
+
+The Python model in `model/` (numpy) predicts the rising trip of every code from block runs at the same corner. The unit leakage has the JUNCAP2 form, a diffusion term in ftd² and a generation and tunnelling term in ftd, and the mirror gain G, the load R_L and the Schmitt thresholds VTH+ and VTH- are quadratics in temperature. Code n trips where (2 + n) I_u(T) G(T) R_L(T) = VTH+(T) and releases where the same product falls to VTH-(T). The `model` bench of `signoff/gunlek.toml` runs the block runs, fits the model and compares it with code sweeps on transistors (row model_agreement). Its parameters at each corner are committed in `model/params/`, and you can draw dies from the model's population for a testbench:
+
+    python3 -m model.dies --corner tt --dies 1000 --seed 1 --out build/dies.tt.txt
+
+The format of that file is given in `model/dies.py`.
 
 ## Documents
 
