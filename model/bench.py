@@ -37,13 +37,11 @@ class BenchError(Exception):
     pass
 
 
-def code_drive(code_parameter="code"):
+def code_drive():
     """Select lines driven from vdd through 10 kohm, as a shifter output would."""
-    lines = [f".param b4={{floor({code_parameter}/16)-2*floor({code_parameter}/32)}}"
-             f" b3={{floor({code_parameter}/8)-2*floor({code_parameter}/16)}}",
-             f".param b2={{floor({code_parameter}/4)-2*floor({code_parameter}/8)}}"
-             f" b1={{floor({code_parameter}/2)-2*floor({code_parameter}/4)}}",
-             f".param b0={{{code_parameter}-2*floor({code_parameter}/2)}}"]
+    lines = [".param b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}",
+             ".param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}",
+             ".param b0={code-2*floor(code/2)}"]
     for bit in range(5):
         lines.append(f"vs{bit} s{bit} 0 {{vdd*b{bit}}}")
         lines.append(f"vb{bit} sb{bit} 0 {{vdd*(1-b{bit})}}")
