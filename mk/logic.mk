@@ -13,7 +13,12 @@ build/trim_sar_cosim.vvp: $(LOGIC_RTL)
 logic-test:
 	bash tests/logic/run.sh
 
+# Run the search through the stock flow and time it at slow and fast
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
 .PHONY: logic-clean
 logic-clean:
 	rm -f build/trim_sar_cosim.vvp
-	rm -rf build/tests/logic
+	rm -rf build/tests/logic build/flow

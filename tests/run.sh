@@ -11,6 +11,10 @@ signoff lock
 echo "== measurements"
 python3 tests/test_measure.py -v
 
+# Run the flow script's report tests
+echo "== flow reports"
+python3 tests/test_flow.py -v
+
 # Run the layout rule tests
 echo "== layout rules"
 : "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
