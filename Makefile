@@ -11,7 +11,7 @@ include mk/runs.mk
 
 .PHONY: all trim sim signoff test lock clean
 
-all: build/trim_sar_cosim.vvp gds extract
+all: build/trim_sar_cosim.vvp $(LOGIC_GATES) gds extract
 
 # Run the trim search at one corner and show the code and trip point
 trim: build/trim_sar_cosim.vvp extract
@@ -19,11 +19,11 @@ trim: build/trim_sar_cosim.vvp extract
 	@grep -E '^trim ' build/trim.$(CORNER).log | tr ' ,' '\n\n' | grep -E '^(code|trip_rise_c|trip_fall_c|hyst_c)='
 
 # Run one bench at one corner
-sim: build/trim_sar_cosim.vvp extract
+sim: build/trim_sar_cosim.vvp $(LOGIC_GATES) extract
 	signoff sim signoff/gunlek.toml $(BENCH) --corner $(CORNER)
 
 # Run the whole sign-off on every configuration
-signoff: build/trim_sar_cosim.vvp gds extract
+signoff: build/trim_sar_cosim.vvp $(LOGIC_GATES) gds extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

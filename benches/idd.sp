@@ -7,8 +7,9 @@ vsupply vdd_source 0 pwl(0 0 10u {vdd})
 .include "$ROOT/benches/rails.cir"
 
 * detector with the code that the logic gives with trim_en low (code_in 16).
-* The logic is not co-simulated here, because at an idle clock it is a
-* pass-through, and d_cosim draws no current.
+* The logic's gates run in a deck of their own (idd_logic.cir), because at
+* the 100 ns step below they alone took 4 minutes a millisecond in a test
+* run. benches/idd.py adds their current to this one.
 .param code=16
 .include "$ROOT/benches/code_drive.cir"
 
@@ -53,9 +54,8 @@ let idd_5ms = -(supply_5ms + replica_5ms) * 1e9
 echo "idd_5ms_na = $&idd_5ms"
 let schmitt = schmitt_current * 1e9
 let input = v(xdut.out)[last]
-echo "idd_na = $&idd"
+echo "analog_na = $&idd"
 echo "schmitt_na = $&schmitt"
 echo "schmitt_input_v = $&input"
-echo "idd: the trim search's gate leakage is not in idd_na yet, because the logic is not simulated as gates"
 .endc
 .end

@@ -11,6 +11,10 @@ signoff lock
 echo "== measurements"
 python3 tests/test_measure.py -v
 
+# Run the gate netlist converter tests
+echo "== gate netlist"
+python3 tests/test_gates_spice.py -v
+
 # Run the flow script's report tests
 echo "== flow reports"
 python3 tests/test_flow.py -v

@@ -1,0 +1,85 @@
+"""Supply current bench: the analog top and the search's gates, each in its own deck."""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+ROOT = trim.ROOT
+GATES = os.path.join(ROOT, "build", "logic", "trim_sar_gates.spice")
+
+
+def deck(title, source, skip_title=False):
+    """A whole deck: a title, the corner's header and cells, and a bench file."""
+    with open(os.path.join(ROOT, "benches", source)) as handle:
+        lines = handle.read().splitlines()
+    if skip_title:
+        lines = lines[1:]
+    header = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    return "\n".join(header + lines).replace("$ROOT", ROOT) + "\n.end\n"
+
+
+def run(folder, name, text):
+    """Run one deck with ngspice in the run folder and return its values."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"idd: running {name}.sp", flush=True)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "ROOT": ROOT})
+    log = result.stdout + result.stderr
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as handle:
+        handle.write(log)
+    errors = trim.ERROR.findall(log)
+    if result.returncode != 0 or errors:
+        tail = "\n".join(line for line in log.splitlines() if trim.ERROR.search(line))[-2000:]
+        raise measure.MeasureError(f"{name}.sp failed (exit {result.returncode}):\n{tail}")
+    return measure.read_values(log_path)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("idd: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
+        return 2
+    if not os.path.isfile(GATES):
+        print(f"idd: the search's gate netlist {os.path.relpath(GATES, ROOT)} is missing "
+              "(make build/logic/trim_sar_gates.spice)", file=sys.stderr)
+        return 1
+    try:
+        missing = trim.missing_extractions(os.environ["SIGNOFF_NETLIST"])
+    except OSError as error:
+        print(f"idd: cannot read the netlist: {error}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"idd: the extracted netlist of {', '.join(missing)} is missing; run make extract", file=sys.stderr)
+        return 1
+
+    try:
+        # Run the gates first, since they take seconds and the top takes minutes
+        logic = run(folder, "logic", deck("Gunlek search leakage", "idd_logic.cir"))
+        logic_na = measure.need(logic, "logic_na", "logic.log")
+        logic_1ms_na = measure.need(logic, "logic_1ms_na", "logic.log")
+
+        # Run the analog top
+        analog = run(folder, "analog", deck("Gunlek supply current with the flag low", "idd.sp", skip_title=True))
+        names = ("analog_na", "idd_5ms_na", "schmitt_na", "schmitt_input_v")
+        figures = {name: measure.need(analog, name, "analog.log") for name in names}
+    except (OSError, measure.MeasureError) as error:
+        print(f"idd: {error}", file=sys.stderr)
+        return 1
+
+    print(f"logic_na = {logic_na:.4f}")
+    print(f"logic_1ms_na = {logic_1ms_na:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"idd_na = {figures['analog_na'] + logic_na:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # Gunlek
 
-Gunlek is an over-temperature shutdown detector for an automotive gate-driver chip on IHP SG13G2. It raises `flag` when the die passes a trip point that is trimmed to 150 °C, and below that it draws almost nothing. The reverse leakage of n+ junctions is mirrored up by 32 into an rhigh resistor, whose voltage drives a Schmitt trigger. No circuit in the analog path carries a bias current, so the supply current follows the leakage: 0.9 nA at 27 °C and 41 nA at 125 °C (extracted core, tt, rows idd_27 and idd_125 of the results below, from `signoff run signoff/gunlek.toml`). The trip point is set by the number of leakage units on the sense node, which a successive-approximation search trims with the die held at 150 °C.
+Gunlek is an over-temperature shutdown detector for an automotive gate-driver chip on IHP SG13G2. It raises `flag` when the die passes a trip point that is trimmed to 150 °C, and below that it draws almost nothing. The reverse leakage of n+ junctions is mirrored up by 32 into an rhigh resistor, whose voltage drives a Schmitt trigger. No circuit in the analog path carries a bias current, so its supply current follows the leakage: 0.9 nA at 27 °C and 41 nA at 125 °C (extracted core, tt). The trim search's gates on vdd_core add 17.9 nA at 27 °C and 581 nA at 125 °C, so the detector draws 18.8 nA and 622 nA in all (rows idd_27 and idd_125, `signoff sim signoff/gunlek.toml idd --corner tt`). The trip point is set by the number of leakage units on the sense node, which a successive-approximation search trims with the die held at 150 °C.
 
 All analog circuits are hand-written SPICE on sg13_hv devices for a vdd of 3.0 to 3.6 V. The search is SystemVerilog on vdd_core (1.08 to 1.32 V), behind level shifters.
 
