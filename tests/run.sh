@@ -24,8 +24,15 @@ echo "== layout rules"
 : "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
 "$PYTHON_EXE" tests/test_rules.py -v
 
-# Run the trim search's Icarus tests
+# Run the reader of the model's dies
+echo "== model dies reader"
+python3 tests/test_dies.py -v
+
+# Run the trim search's self-checking bench, which must find no failure
 echo "== trim search logic"
-bash tests/logic/run.sh
+mkdir -p build/tests
+bash tests/logic/run.sh | tee build/tests/logic.log
+grep -qx 'failures = 0' build/tests/logic.log || { echo "trim search logic FAILED"; exit 1; }
+grep -qx 'unknown_outputs = 0' build/tests/logic.log || { echo "trim search logic FAILED"; exit 1; }
 
 echo "all tests passed"
