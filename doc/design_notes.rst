@@ -283,6 +283,46 @@ sweep from −40 to 140 °C that review R20 asked for was started on
 attempt 1's start-up and stopped before it finished, and has not been run
 on the landed one.
 
+The search's gates are in idd_na as kit cells. ``make`` synthesises
+rtl/trim_sar.sv with Yosys onto sg13g2_stdcell (111 cells) and
+``tools/gates_spice.py`` writes them as SPICE with the kit's cell netlists.
+They run in a deck of their own, benches/idd_logic.cir, held as in
+operation (clock stopped, trim_en low, code_in 16, rst_n pulsed at power-up,
+every input through 10 kΩ), and benches/idd.py adds their current to the
+analog deck's. At the analog deck's 100 ns step the gates cost about four
+minutes per simulated millisecond, so one deck with both would add more
+than 40 minutes at each temperature. The gates add 580.9 nA at 125 °C and
+17.9 nA at 27 °C (``signoff sim signoff/gunlek.toml idd --corner tt --at
+temp=125`` and ``temp=27``, extracted core, gates from the synthesised
+netlist before placement), which puts idd_125 at 621.6 nA and idd_27 at
+18.8 nA, 1.2 nA inside its stretch goal. The clock tree and hold buffers
+of the routed search are not in that netlist.
+
+Trim logic
+----------
+
+The search's self-checking bench (tests/logic, the ``logic`` bench) trims
+1,000 dies at each of tt, slow and fast, drawn with seed 1 from the
+model's population by ``python3 -m model.dies`` when the bench runs. Each
+die in SystemVerilog raises its flag when 150 °C lies at or above the
+rising trip of the code applied, and the search's trial reset clears it,
+as the Schmitt input reset does. Every found code is checked against the
+model's expected code, and every trial's window and code, done, the code
+held on the pins, a restart without reset, trim_en dropped with the clock
+stopped and running, and a clock stopped for 500 cycles are checked as
+well. It gives ``failures = 0`` and ``unknown_outputs = 0`` in about 60 s.
+The planted logic fault ``flag_sampled_first_cycle`` gives 2,991 failures.
+
+``flow/run.py`` runs the search through the kit's stock OpenROAD flow with
+the settings that ``signoff help closing`` gives for ihp-sg13g2, a 10 µs
+clock and a 5 % derate on cells and nets, and times the routed netlist in
+OpenSTA one corner at a time. It takes 76 to 85 s on two threads and gives
+no routing violation, setup slack of 100.05 and 100.03 ns and hold slack
+of 0.277 and 0.117 ns at slow and fast (``signoff sim signoff/gunlek.toml
+flow``). The tester's inputs and the outputs get 20 % of the period each,
+and flag, which is asynchronous, gets a 100 ns largest delay to the first
+synchroniser stage and no hold check.
+
 Mismatch
 --------
 
@@ -682,6 +722,33 @@ A schematic fault that no longer reaches the simulation
    layout script (``signoff/leak_dac.toml``), and the circuit fault of
    ``signoff/gunlek.toml`` wires the second segment of the load in parallel
    with the first, which code31_trip must catch.
+
+Gates in the idd transient
+   About 1,500 kit MOS devices cost 25 ms per time point, mostly in loading
+   the matrix, or four minutes per simulated millisecond at the 100 ns
+   step of the idd transient. The gates now run in a short deck of their
+   own, and the idd bench adds the two currents.
+
+Gate deck stopped at the first point
+   With vdd_core stepped from 0 V the gate deck stopped on "timestep too
+   small" at the first point, and with a 10 µs ramp at 1.8 µs, at largest
+   steps of 1 and 10 µs alike. The rail now ramps and the deck uses Gear
+   integration, so 2 ms runs in about 50 s.
+
+Flag constrained by a largest delay alone
+   check_setup reported flag as an input without a delay and the first
+   synchroniser stage as unconstrained. A zero input delay now gives it a
+   clock, and the 100 ns largest delay stays, with no hold check.
+
+Clock-tree dummy loads without parasitics
+   Three dummy loads of the clock tree have outputs with no net, so OpenSTA
+   reports them as unannotated. The flow script accepts an unannotated
+   driver only where its pin has no net in the netlist.
+
+Mapped cells without port directions
+   Yosys's ``check -assert`` failed on the first synthesis, because without
+   ``read_liberty -lib`` the mapped cells had no port directions. The
+   Liberty is now read as a library first.
 
 Mismatched trims at 27 °C
    The first ``make mismatch-trim`` on this design gave code 31 on all five
