@@ -723,6 +723,36 @@ A schematic fault that no longer reaches the simulation
    ``signoff/gunlek.toml`` wires the second segment of the load in parallel
    with the first, which code31_trip must catch.
 
+Model chain run at one code
+   With the block runs at code 8, the mirror's output reached 3.2 V above
+   165 °C and G fell to 28.5 there and to 14 at 175 °C, and the current per
+   unit differed by about 3 % between codes 0 and 31 at one temperature.
+   The block runs now hold out at VTH+ through an ammeter, run the load
+   alone held at VTH+, and run each temperature at the code whose output
+   current comes nearest the load's. The model's error fell from +0.74 and
+   −0.58 °C to within ±0.46 °C.
+
+One bandgap for both leakage terms
+   With 1.1984 V for both terms the leakage fit left 9 to 11 % over 115 to
+   175 °C, and a single activation energy 21 %. The generation term's
+   bandgap is now fitted.
+
+.noise would not start
+   The noise run's operating point stopped with "Too many iterations without
+   convergence" with the Schmitt trigger latched, and then with "ac input
+   not found". On the whole circuit half a degree below the trip it settled
+   with the flag high. The noise now runs on the sense chain and the Schmitt
+   trigger alone, with itl1 of 1000 and ``ac 1`` on the supply, 0.5 °C above
+   the trip.
+
+Measured values lost between sweeps
+   A value measured in one DC sweep is gone after the next sweep, so the
+   model bench keeps each one in a string variable.
+
+Mismatch samples on every core
+   ``signoff sim --samples`` uses every core by default, so the population
+   run passes ``-j 1``.
+
 Gates in the idd transient
    About 1,500 kit MOS devices cost 25 ms per time point, mostly in loading
    the matrix, or four minutes per simulated millisecond at the 100 ns
