@@ -9,6 +9,7 @@ include mk/layout.mk
 include mk/rules.mk
 include mk/runs.mk
 include mk/model.mk
+include mk/plots.mk
 
 .PHONY: all trim sim signoff test lock clean
 

@@ -15,6 +15,10 @@ python3 tests/test_measure.py -v
 echo "== model"
 python3 tests/test_model.py -v
 
+# Run the plot tests
+echo "== plots"
+python3 tests/test_plots.py -v
+
 # Run the layout rule tests
 echo "== layout rules"
 : "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
