@@ -23,6 +23,10 @@ python3 tests/test_gates_spice.py -v
 echo "== flow reports"
 python3 tests/test_flow.py -v
 
+# Run the plot tests
+echo "== plots"
+python3 tests/test_plots.py -v
+
 # Run the layout rule tests
 echo "== layout rules"
 : "${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}"
