@@ -45,8 +45,8 @@ First review
      - The typical trimmed code is centred (code 7, N = 9) by the measured
        slope, and VTH+ does not follow vdd (0.01 % over 3.0 to 3.6 V).
      - ``code0_trip`` and ``code31_trip`` at every corner, and ``block``
-       prints ``slope_per_k``. The crossings target is not built yet
-       (pending ``crossings``).
+       prints ``slope_per_k``. ``make crossings`` ran the codes bench at the
+       crossings of passives against transistors (see R19).
    * - R4
      - Blanking of 30 µs is shorter than the power-up decay at the slow
        corner and 125 °C.
@@ -67,10 +67,11 @@ First review
      - The idd bench measured vdd alone and the logic draws nothing in
        d_cosim.
      - Medium
-     - ``idd_na`` is the current of vdd plus vdd_core, and the bench says
-       that the search's gate leakage is missing.
-     - ``idd_125`` and ``idd_27``. The gate netlist in the idd deck waits
-       for the flow (pending ``idd_gates``).
+     - ``idd_na`` is the current of vdd plus vdd_core, with the search as
+       111 standard cells held as in operation.
+     - ``idd_125`` and ``idd_27``. The search's gates, synthesised onto the
+       standard cells, run in the idd bench's own gate deck and their
+       current is in ``idd_na`` (the bench prints ``analog_na`` beside it).
    * - R7
      - A DC sweep after the transient restarts the logic, so the sweeps
        would judge the wrong code.
@@ -94,13 +95,17 @@ First review
      - Medium
      - The model's leakage takes the JUNCAP2 form, fitted at 135, 150 and
        170 °C.
-     - Waits for the model (pending ``model``).
+     - ``model_agreement`` at every corner, from the ``model`` bench. A
+       single activation energy fitted at the same three temperatures puts
+       code 0 0.70, 0.52 and 1.34 °C from the JUNCAP2 form at tt, slow and
+       fast (design notes, "Model of errors and noise").
    * - R10
      - A gmin of 1e-15 S swamps a unit's 27 °C current.
      - Medium
      - Every run sets gmin to 1e-17 S, rshunt to 1e15 Ω and abstol to
-       1 fA, against a measured unit current of 84 fA at 27 °C. Cutting
-       gmin and rshunt tenfold moves the unit current by 0.8 to 1.1 %.
+       1 fA, against a measured unit current of 322 to 439 fA at 27 °C.
+       Cutting gmin and rshunt tenfold moves the unit current by 0.26 to
+       0.35 %.
      - Own row ``gmin_shift``, from the ``block`` bench: the unit current
        at 27 °C with gmin and rshunt cut tenfold.
    * - R11
