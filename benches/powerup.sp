@@ -12,6 +12,9 @@ rrst rst_source rst_n 1k
 .control
 save flag alive core_source vdd
 tran 100n 400u uic
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(vdd) v(flag)
 let last = length(time) - 1
 if v(core_source)[last] gt 0.5
   if v(alive)[last] lt 0.5 * v(core_source)[last]

@@ -25,7 +25,7 @@ plot-runs: build/trim_sar_cosim.vvp extract
 
 # Run the idd bench over temperature at tt. Each point at low temperature
 # takes over half an hour.
-idd-sweep: extract
+idd-sweep: $(LOGIC_GATES) extract
 	@mkdir -p $(PLOT_RUNS)
 	signoff sim -j 1 signoff/gunlek.toml idd --corner tt --at temp=$(IDD_TEMPERATURES) --out $(PLOT_RUNS)/idd.tt \
 	  > $(PLOT_RUNS)/idd.tt.log 2>&1 || { echo "idd-sweep: the run failed, see $(PLOT_RUNS)/idd.tt.log"; exit 1; }

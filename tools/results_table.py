@@ -10,7 +10,7 @@ CORNERS = ("tt", "slow", "fast")
 # Benches that simulate blocks outside the drawn core alone. Every other
 # bench of signoff/gunlek.toml runs leak_dac and mirror as extracted, which
 # signoff still reports as "schematic", since the other blocks are.
-CORE_FREE = {"schmitt", "startup", "logic"}
+CORE_FREE = {"schmitt", "startup", "logic", "flow"}
 
 
 def limit_text(row):
