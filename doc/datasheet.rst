@@ -1,0 +1,474 @@
+Gunlek over-temperature detector
+================================
+
+Gunlek raises ``flag`` when the die passes a trip point that is trimmed to
+150 °C. It senses the reverse leakage of n+ junctions, which grows about
+7 % per kelvin, so it needs no bias current and its supply current follows the
+leakage. The leakage of a binary-weighted array of units is mirrored up by 32
+into an rhigh load, and a Schmitt trigger compares the load voltage with its
+own thresholds. A successive-approximation search, run once by the tester
+with the die held at 150 °C, picks the number of units on the sense node.
+The block is built on IHP SG13G2 with sg13_hv devices for a 3.0 to 3.6 V
+supply, and its search runs on the 1.2 V core supply.
+
+Every figure below names its source: *extracted* means that leak_dac and
+mirror were simulated from their drawn and extracted layout with the other
+blocks as schematics, *schematic* that every block was a schematic, and
+*model* that it comes from the Python model of errors and noise.
+
+Operation
+---------
+
+In operation trim_en is low and the stored code is applied on code_in[4:0].
+The sense node s carries the leakage of two fixed units and of the groups of
+1, 2, 4, 8 and 16 units that the code selects. The other groups are steered
+to the dump node d, which a replica stack holds at the bias of s, so every
+unit keeps its reverse voltage whichever way it is steered. The mirror copies
+the current of s 32 times into the load resistor, and ``flag`` rises when the
+load voltage passes VTH+ of the Schmitt trigger. It falls again at VTH−,
+which lies 13 to 14 °C lower. A lower code puts fewer units on s, so a lower
+code trips hotter.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply and ground
+   * - vdd_core
+     - supply
+     - 1.08 to 1.32 V
+     - Search logic and the low side of the level shifters
+   * - flag
+     - output
+     - vdd
+     - High above the trip point, drives up to 1 pF
+   * - flag_core
+     - output
+     - vdd_core
+     - ``flag`` for core logic
+   * - trim_en
+     - input
+     - vdd_core
+     - High runs the search
+   * - clk
+     - input
+     - vdd_core
+     - Search clock, 100 kHz, stopped in operation
+   * - rst_n
+     - input
+     - vdd_core
+     - Asynchronous reset of the search and of code_out
+   * - code_in[4:0]
+     - input
+     - vdd_core
+     - Stored trim code, applied while trim_en is low
+   * - code_out[4:0]
+     - output
+     - vdd_core
+     - Code found by the last search
+   * - done
+     - output
+     - vdd_core
+     - High once the search has finished, until trim_en falls
+
+Trim procedure
+--------------
+
+The trip point depends on the leakage of the units, which varies from die to
+die, so every die is trimmed once at test. Hold the die at 150 °C, apply vdd
+and vdd_core, and then:
+
+1. Pulse rst_n low, or hold trim_en low for at least one clock period.
+2. Raise trim_en with clk stopped, then run clk at 100 kHz.
+3. Wait for done, 1,729 clock cycles (17.3 ms) after the first rising edge.
+4. Read code_out[4:0] and store it in the chip's non-volatile memory.
+5. Lower trim_en, stop clk, and drive code_in[4:0] with the stored code from
+   then on.
+
+The search tries the bits from the most significant down. Each trial takes
+288 cycles: for 224 cycles the search holds the Schmitt input low through
+the trial reset, so that every decision is taken on the rising threshold,
+and it samples the flag 64 cycles after the release. A bit is kept when the
+flag stays low, so the search ends on the largest code whose rising trip
+lies above 150 °C. A sixth trial with no bit under test settles the kept
+code before done rises.
+
+::
+
+   trim_en ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____
+   clk     _____|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_______________
+   trial   _____| bit 4: 288 | bit 3: 288 | ... | bit 0 | settle |___________
+   reset   _____/‾‾‾224‾‾‾\64/‾‾‾224‾‾‾\64/ ...                 ____________
+   done    ____________________________________________________/‾‾‾‾‾\____
+   code_out ==== previous =============================X== found ==========
+
+Keep trim_en stable while clk runs. Lowering trim_en clears the search and
+done at once, and the code on the DAC returns to code_in. A search can be
+restarted by stopping clk and toggling trim_en. code_out keeps its value
+until the next search ends or rst_n is pulsed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vdd_core
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - −40
+     -
+     - 175
+     - °C
+   * - Load on flag
+     -
+     -
+     - 1
+     - pF
+   * - clk during the search
+     -
+     - 100
+     -
+     - kHz
+   * - vdd ramp at power-up
+     - 10
+     -
+     -
+     - µs
+
+Electrical characteristics
+--------------------------
+
+vdd = 3.0 to 3.6 V, vdd_core = 1.08 to 1.32 V and 1 pF on flag unless a
+condition says otherwise. Min and max are the extremes over the sign-off
+corners tt (3.3 V), slow (ss, 3.0 V, resistors and capacitors worst case)
+and fast (ff, 3.6 V, best case), and typ is the tt figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Rising trip point after trim
+     - die trimmed at 150 °C
+     - 151.1
+     - 151.4
+     - 151.4
+     - °C
+     - extracted [1]
+   * - Rising trip point after trim, over supply
+     - vdd 3.0 and 3.6 V
+     - 149.6
+     -
+     - 152.4
+     - °C
+     - extracted [1]
+   * - Falling trip point after trim
+     -
+     - 137.1
+     - 137.4
+     - 137.6
+     - °C
+     - extracted [1]
+   * - Hysteresis
+     - trimmed code
+     - 13.7
+     - 14.0
+     - 14.0
+     - °C
+     - extracted [1]
+   * - Rising trip point, code 0
+     -
+     - 170.4
+     - 172.1
+     - 174.9
+     - °C
+     - extracted [1]
+   * - Rising trip point, code 31
+     -
+     - 131.1
+     - 132.1
+     - 135.1
+     - °C
+     - extracted [1]
+   * - Mid-code trip point, σ over mismatch
+     - code 16, 40 samples, tt
+     -
+     - 0.64
+     -
+     - °C
+     - extracted [1]
+   * - Trimmed trip point, σ over the population
+     - 10,000 dies
+     - 0.66
+     - 0.70
+     - 0.76
+     - °C
+     - model [2], estimate
+   * - Dies trimmed within ±3 °C
+     - 10,000 dies
+     - 98.0
+     - 98.5
+     - 98.9
+     - %
+     - model [2], estimate
+   * - Dies trimmed within ±1.5 °C
+     - 10,000 dies
+     - 82.7
+     - 86.4
+     - 90.3
+     - %
+     - model [2], estimate
+   * - Model minus transistors, rising trip
+     - codes 0, 8, 16, 24, 31
+     - −0.46
+     - 0.30
+     - 0.38
+     - °C
+     - model and extracted [3]
+   * - Supply current, flag low
+     - 125 °C, tt, 3.3 V
+     -
+     - 622
+     -
+     - nA
+     - extracted [1]
+   * - Supply current, flag low
+     - 27 °C, tt, 3.3 V
+     -
+     - 18.8
+     -
+     - nA
+     - extracted [1]
+   * - Flag at power-up
+     - −40 and 125 °C, 10 µs ramp
+     -
+     -
+     - 4.4
+     - mV
+     - extracted [1]
+   * - Time to flag at power-up
+     - 175 °C, 10 µs ramp, from 0 V
+     - 89.7
+     - 100.3
+     - 110.6
+     - µs
+     - extracted [1]
+   * - Time to flag at power-up, vdd_core absent
+     - 175 °C
+     - 73.0
+     - 85.7
+     - 96.8
+     - µs
+     - extracted [1]
+   * - Blanking time
+     - 125 °C
+     - 66.2
+     - 81.0
+     - 93.1
+     - µs
+     - schematic [1]
+   * - Blanking time
+     - 175 °C
+     - 60.3
+     - 73.8
+     - 85.0
+     - µs
+     - schematic [1]
+   * - Schmitt VTH+
+     - 150 °C
+     - 1.162
+     - 1.214
+     - 1.278
+     - V
+     - schematic [3]
+   * - Schmitt VTH−
+     - 150 °C
+     - 0.466
+     - 0.475
+     - 0.492
+     - V
+     - schematic [3]
+   * - Load R_L
+     - 150 °C
+     - 20.3
+     - 27.1
+     - 33.8
+     - MΩ
+     - schematic [3]
+   * - Mirror gain
+     - 150 °C
+     - 31.75
+     - 31.90
+     - 31.98
+     -
+     - extracted [3]
+   * - Noise at the Schmitt input
+     - 0.1 Hz to 1 GHz, 0.5 °C above the trip
+     - 1.55
+     - 1.62
+     - 1.70
+     - mV rms
+     - model [3], estimate from .noise
+   * - Search time
+     - clk 100 kHz
+     -
+     - 17.3
+     -
+     - ms
+     - extracted [1]
+
+Sources:
+
+1. ``signoff sim signoff/gunlek.toml BENCH`` for every bench at tt, slow and
+   fast, with leak_dac and mirror extracted and the other blocks as
+   schematics; the trim figures come from the trim bench, the supply
+   current from the idd bench with the search as standard cells, and the
+   blanking times from the startup bench, which runs the start-up block
+   alone.
+2. ``make model-population``: the model's population of 10,000 dies
+   (seed 1) at the parameters of each corner, with the mismatch of 100
+   fixed-seed samples at tt and the estimated leakage spread.
+3. ``signoff sim signoff/gunlek.toml model`` at tt, slow and fast: the
+   model's block runs, its fit, its .noise run and its comparison with code
+   sweeps on transistors.
+
+Power-up
+--------
+
+At power-up the start-up block asserts blank for a time T_b set by an rhigh
+resistor and a MOS capacitor. During blank the Schmitt input is held low,
+the comparator is reset and the mirror's precharge stack charges the sense
+node, so the large current that charges s while vdd rises never reaches the
+load. With vdd_core absent, the level shifters steer every group to s
+(code 31), which trips earliest, so a hot die still raises the flag. The
+search's logic needs no reset for the flag to work.
+
+At 175 °C the flag rises 90 to 111 µs after a 10 µs ramp, and 73 to
+97 µs with vdd_core absent. At −40 and 125 °C it stays below 4.4 mV. The
+plot shows a power-up at 175 °C at tt.
+
+.. image:: powerup.png
+
+Production figures
+------------------
+
+The Python model in ``model/`` predicts the trip of every code from block
+runs at each corner, and agrees with the transistors within 0.46 °C
+over codes 0, 8, 16, 24 and 31 (row model_agreement). Its population of
+10,000 dies carries the measured mismatch of the mirror, the load and the
+Schmitt trigger, and a die-to-die spread of the unit leakage with σ(ln I) of
+0.453. That leakage spread is an estimate, taken from a published 20 °C
+offset between measured and simulated diode leakage, because the PDK does
+not vary junction leakage in its mismatch models.
+
+The search keeps the largest code whose rising trip lies above 150 °C, so
+a trimmed die trips between 150 °C and the next code's step above it. The
+steps are about 1.8 °C near the typical code, but 5.5 °C from code 0 to 1
+and 3.9 °C from code 1 to 2. A die that leaks more than about twice the
+typical die is trimmed to code 0 or 1 and can trip more than 3 °C high. The
+trimmed trip holds ±3 °C for a die leakage of 0.24 to 1.99 times the
+typical die at tt (0.22 to 1.79 at slow, 0.30 to 2.41 at fast), and
+±1.5 °C for 0.27 to 1.11 times at tt (model, no mismatch). A die that leaks
+less than the lower end trips above 153 °C even at code 31.
+
+The plot gives the rising trip of every code from the model beside the
+five codes swept on transistors.
+
+.. image:: trip_vs_code.png
+
+.. image:: flag_vs_temp.png
+
+The chatter estimate comes from a .noise run, because the simulator's
+devices are silent in transient, and it is labelled as an estimate. The
+noise at the Schmitt input is 1.55 to 1.70 mV rms over the corners, or about 0.02 °C. A release needs the input to fall
+through the whole hysteresis, about 450 σ, so the estimated chance of a false
+release within ten years is negligible (10^-45000). The hysteresis, not the
+noise, sets the release.
+
+Supply current
+--------------
+
+With the flag low, the block draws only leakage. At tt and 3.3 V it is 622 nA at 125 °C and 18.8 nA
+at 27 °C, of which the search's standard cells draw 581 nA and 17.9 nA. The current of
+vdd includes the Schmitt trigger's two branches, which draw their current
+from the load voltage and so grow with the leakage, and the current of
+vdd_core includes the leakage of the search's 111 standard cells.
+
+Layout
+------
+
+leak_dac and mirror are drawn by ``layout/draw.py`` in common centroid. In
+leak_dac the two fixed units and the groups of 1, 2, 4, 8 and 16 units are
+interleaved on a 5 by 7 core so that every group's centroid lies on the
+array's centre, inside a ring of dummy units tied off. The mirror's input,
+its 32 output devices and their cascodes are interleaved about a common
+centre with dummies at the ends. Both cells pass the PDK's DRC and LVS, and
+the project's own measurement of LU.b and of the wide-metal spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (µm)
+     - Area (µm²)
+   * - leak_dac
+     - 290.4 × 89.4
+     - 25,959
+   * - mirror
+     - 98.7 × 18.1
+     - 1,786
+
+The areas are CELL.area_um2 of ``signoff run signoff/leak_dac.toml`` and
+``signoff run signoff/mirror.toml``. The other blocks are not drawn yet.
+
+.. image:: leak_dac.png
+
+.. image:: mirror.png
+
+Known limitations
+-----------------
+
+The following cases are not met by this version and stand in
+``signoff/pending`` with their figures.
+
+- A rise of vdd inside 3.0 to 3.6 V re-blanks the detector, so a high flag
+  falls for about 0.3 ms after a 0.3 or 0.6 V step in 10 µs, and a fall of
+  0.6 V starves the mirror and drops a high flag for about 0.25 ms. A step
+  with the flag low leaves it low. If the flag is used as a shutdown
+  request, latch it in the core or filter its falling edge.
+- A power-up ramp of 1 ms can raise a false flag at 125 °C (88 µs at tt)
+  and at −40 °C at the slow corner (about 1 ms). A 10 µs ramp, as the
+  specification asks, and a 1 µs ramp are clean. Ignore the flag for 2 ms
+  after vdd is up if the supply ramps slowly.
+- Power-up is judged at code 16. It is not yet judged at codes 0 and 31.
+- The leakage spread between dies is an estimate from a published figure,
+  and the spread between the units of one die is not known.
