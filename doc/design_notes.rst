@@ -266,6 +266,65 @@ detector's ratioed inverter draws tens of µA for about 40 µs after each
 step (design review, S1 to S4). The rows of the fix stand in
 ``signoff/pending`` with attempt 1's figures.
 
+Power-up at the extreme codes and slow ramps
+--------------------------------------------
+
+The ``powerup_drive`` bench drives the core pins as the logic does with
+trim_en low, at the code of the row, ramps vdd from 0 V through 100 Ω over
+the ramp of the row and runs 400 µs after the ramp's end (1 ms for code 0).
+For the overdrive row it first sweeps the temperature up from 95 °C at code
+31 to find its rising trip, then runs the die 25 °C above it. Its figures on
+this version (``signoff sim signoff/gunlek.toml powerup_drive --corner C``,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - powerup_trip_code31, 175 °C (µs)
+     - 85.6
+     - 96.7
+     - 73.0
+   * - powerup_trip_code31_overdrive (µs)
+     - 148.5 (157.1 °C)
+     - 160.5 (156.1 °C)
+     - 121.4 (160.1 °C)
+   * - powerup_trip_code0, 175 °C (µs)
+     - 444
+     - 464
+     - 628
+   * - powerup_ramp_trip, 1 µs and 1 ms ramps, after the ramp (µs)
+     - 95.7, 18.7
+     - 105.2, 0
+     - 93.9, solver stopped
+   * - powerup_ramp_quiet, 1 µs ramp, −40 and 125 °C (mV)
+     - 3.7, 4.1
+     - 3.4, 3.8
+     - 3.8, solver stopped
+   * - powerup_ramp_quiet, 1 ms ramp, −40 and 125 °C (mV)
+     - solver stopped, 3278
+     - solver stopped, solver stopped
+     - solver stopped, 9.3
+
+Code 31 powers up well within 200 µs, with the die at 175 °C and 25 °C
+above its own trip. Code 0 does not. It trips at 172.1, 170.4 and 174.9 °C
+at tt, slow and fast, so a die at 175 °C has 2.9, 4.6 and 0.1 °C of
+overdrive, and out approaches VTH+ over the settling of s at code 0. The
+time to a trip grows without bound as the overdrive goes to zero, for any
+threshold detector, and the specification asks code 0 to trip above
+165 °C, which leaves at most 10 °C. A die that is trimmed to code 0 leaks
+far more than the typical die, so its own code 0 trips near 150 °C and it
+has about 25 °C of overdrive at 175 °C, as the overdrive row judges for
+code 31. The row stays unmet with its figures in ``signoff/pending``.
+
+The 1 ms ramp raises a false flag at 125 °C at tt (review R14), and the
+slow ramps stop the solver with "timestep too small" on vdd at a blanking
+edge in five of the nine runs of a 1 ms ramp and in one of a 1 µs ramp.
+Both belong to the supply-transient fix below.
+
 Supply current
 --------------
 

@@ -204,7 +204,8 @@ Review of the first circuit as built
      - Not fixed in this version. Attempt 1 kept the rise detector armed
        during blanking, so that blank lasts while vdd rises faster than
        about 2 V/ms. It kept 1 µs and 1 ms ramps quiet at tt.
-     - Pending ``powerup_ramp_quiet`` and ``powerup_ramp_trip``.
+     - Own rows ``powerup_ramp_quiet`` and ``powerup_ramp_trip`` of the
+       ``powerup_drive`` bench, pending with their figures.
    * - R15
      - d sat 0.13 V below s at code 8 and up to 0.44 V at code 0, and
        τ_s at code 0 at the slow corner exceeded a fifth of the 112-cycle
@@ -239,11 +240,14 @@ Review of the first circuit as built
    * - R18
      - Power-up was judged at code 16 only.
      - Medium
-     - Not built as rows in this version. Attempt 1's bench judged codes 0
-       and 31 at 175 °C and code 31 25 °C above its own trip. At the slow
-       corner code 0 did not raise the flag within the run.
-     - Pending ``powerup_trip_code0``, ``powerup_trip_code31`` and
-       ``powerup_trip_code31_overdrive``.
+     - The ``powerup_drive`` bench judges codes 0 and 31 at 175 °C and code
+       31 25 °C above its own trip. Code 31 rises within 73 to 161 µs.
+       Code 0 has only 0.1 to 4.6 °C of overdrive at 175 °C and rises after
+       444 to 628 µs, which no threshold detector can shorten without more
+       overdrive (design notes, "Power-up at the extreme codes").
+     - Own rows ``powerup_trip_code31`` and
+       ``powerup_trip_code31_overdrive``, met at every corner, and
+       ``powerup_trip_code0``, pending with its figures.
    * - R19
      - Code 0 tripped at 165.1 °C at ff with wcs at 3.0 V, and code 31 at
        139.9 °C at ss with bcs at 3.6 V, 0.1 °C from each limit.
