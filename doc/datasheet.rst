@@ -372,9 +372,11 @@ load. With vdd_core absent, the level shifters steer every group to s
 (code 31), which trips earliest, so a hot die still raises the flag. The
 search's logic needs no reset for the flag to work.
 
-At 175 °C the flag rises 90 to 111 µs after a 10 µs ramp, and 73 to
-97 µs with vdd_core absent. At −40 and 125 °C it stays below 4.4 mV. The
-plot shows a power-up at 175 °C at tt.
+At 175 °C the flag rises 90 to 111 µs after a 10 µs ramp at code 16, 73
+to 97 µs with vdd_core absent, and 73 to 97 µs at code 31. A die 25 °C
+above the trip of its code rises within 121 to 161 µs (code 31). At −40 and
+125 °C the flag stays below 4.4 mV. The plot shows a power-up at 175 °C at
+tt.
 
 .. image:: powerup.png
 
@@ -469,6 +471,9 @@ The following cases are not met by this version and stand in
   and at −40 °C at the slow corner (about 1 ms). A 10 µs ramp, as the
   specification asks, and a 1 µs ramp are clean. Ignore the flag for 2 ms
   after vdd is up if the supply ramps slowly.
-- Power-up is judged at code 16. It is not yet judged at codes 0 and 31.
+- At 175 °C a die at code 0 has little overdrive, because code 0 trips at
+  170 to 175 °C on a typical die, and the flag rises 444 to 628 µs after
+  power-up instead of within 200 µs. A die that is trimmed to code 0 leaks
+  more than the typical die and has about 25 °C of overdrive there.
 - The leakage spread between dies is an estimate from a published figure,
   and the spread between the units of one die is not known.
