@@ -237,8 +237,10 @@ Supply transients
 -----------------
 
 The landed start-up block still clears a legitimate flag on a supply step
-and lets a 1 ms power-up ramp raise a false one (review R12 to R14). One
-attempt at a fix was built and reviewed, and did not land.
+and lets a 1 ms power-up ramp raise a false one (review R12 to R14). Three
+attempts at a fix were built and none met every row, so the landed circuit
+is the one without them, and the rows stand in ``signoff/pending`` with
+their best figures.
 
 Attempt 1 held the flag instead of clearing it. An output latch in the
 Schmitt block was transparent while blank was low and powered up low, the
@@ -251,20 +253,66 @@ core, ``signoff sim`` of its own benches) it held the flag through +0.3,
 +0.6 and −0.6 V steps 5 °C above the trip and at 175 °C (lowest flag at
 least 1.497 V above half of vdd), kept 1 µs and 1 ms ramps below 7.4 mV at
 −40 and 125 °C, raised the flag 94 and 62 µs after the ramps' end at
-175 °C, and tripped at codes 0 and 31 within 125 and 158 µs. The trim
-bench found codes 7, 6 and 9 (151.40, 151.34 and 151.10 °C) with it.
-
-It failed in three ways. At the slow and fast corners, ten runs of its
-benches stopped with "timestep too small" on vdd at a blank edge, which
-signoff voids (``signoff sim`` of supply_step, supply_step_hold and its
-power-up bench, stopped before every run had finished), and at the slow
-corner code 0 did not raise the flag at 175 °C within the run. A review that tried to break it found that a
+175 °C, and tripped at codes 0 and 31 within 125 and 158 µs. It failed
+because ten runs of its benches stopped with "timestep too small" on vdd at
+a blank edge at the slow and fast corners, code 0 did not raise the flag at
+175 °C at the slow corner, and a review that tried to break it found that a
 0.3 V square wave with a step every 100 µs keeps a die 5 °C above its trip
 from ever raising the flag, that the re-bias leaves a stale high flag for
-about 0.7 ms after a step (indefinitely under repeated steps), and that the
-detector's ratioed inverter draws tens of µA for about 40 µs after each
-step (design review, S1 to S4). The rows of the fix stand in
-``signoff/pending`` with attempt 1's figures.
+about 0.7 ms after a step, and that the detector's ratioed inverter draws
+tens of µA for about 40 µs after each step (design review, S1 to S4).
+
+Attempts 2 and 3 share three parts. A filter node (hold) drives the output
+stage instead of the Schmitt trigger: while the trigger is tripped a 0.3/2
+copy of about a seventh of its reference current charges hold, so the flag
+rises about 10 µs after the trip, and otherwise one leakage unit discharges
+hold, so the flag falls only after the trigger has stayed low for a time
+that follows the leakage (about 1.6 ms at 155 °C), as the starvation after
+a fall of vdd does. trial_rst clears hold at once. A slope detector on an
+rhigh holds the start-up timer while vdd rises faster than about 1 V/ms, so
+blank lasts through a 1 ms ramp, with no inverter left half on. A new cell
+joins s to d while blank is asserted, so that s is near its bias at low
+codes when blank ends. Every run also took trtol=1 and larger wire loads
+in the start-up stage, which cleared most of the solver stops.
+
+Attempt 2 kept the Schmitt input free during blank, which only held the
+comparator node high, and ran the mirror's precharge only while the slope
+detector held. It met every power-up row at tt (ramps quiet to 29.5 mV, the
+flag 89.6 and 54.1 µs after the 1 µs and 1 ms ramps at 175 °C, codes 0 and
+31 at 175 °C in 97.2 and 98.4 µs, code 31 25 °C above its trip in
+169.9 µs), but a 0.3 V step at 125 and 140 °C raised the flag to vdd at tt
+(supply_step_quiet). Such a step does not lift the slope detector's node to
+its threshold, so the precharge never acted, blank lasted about 30 µs and
+out was still 1.41 V, above VTH+, when it fell.
+
+Attempt 3 kept the landed blanking, with its input reset and the precharge
+for the whole of blank, and added the filter, the slope detector and the
+join. At tt it kept every step quiet (1.5 µV, and 0.38 µV on the −0.6 V
+step), held the flag 5 °C above the trip through all three steps (at least
+1.499 V above half of vdd) and through ±0.6 V at 175 °C, and kept the ramps
+at 29.5 mV. Its +0.3 V step at 175 °C and its 1 ms ramp at −40 °C stopped
+the solver, and power-up took 208.3 µs at code 0 at 175 °C and 228.8 µs at
+code 31 25 °C above its trip, because the precharge, an output copy of the
+input stack, leaves the input a sixteenth of the leakage when a long blank
+ends. At slow the steps stayed quiet (1.3 and 0.21 µV), power-up at code 0
+took 173.7 µs and a 1 ms ramp at 125 °C stopped the solver. Attempt 2 met
+the power-up rows and missed the small step, attempt 3 the reverse, so no
+arrangement of a timed precharge serves both. A precharge that ends when
+the mirror's current comes down to the leakage, rather than when a timer
+runs out, is the open item. Attempts 2 and 3 were run with ``signoff sim``
+of their own benches (extracted core), at tt for attempt 2 and at tt, slow
+and in part fast for attempt 3. The benches of the other rows (trim,
+codes, idd, powerup, startup, schmitt) were not rerun on either.
+
+The attack cases of the review ran on attempt 3 at tt. With the die 5 °C
+above the trip of code 7 and a 0.3 V square wave stepping every 100 µs, the
+flag never rose in 1.5 ms and out peaked at 1.078 V, because each blanking
+resets the input and each fall starves the mirror (S1). With the flag high
+and the die 25 °C below its trip, a single 0.3 V step left the flag high
+for 11.05 ms, the filter's time at that leakage, and a 1 kHz wave stopped
+the solver (S2). After a 0.6 V step at 125 °C the supply averaged 3.25 µA
+over 40 µs against 23.5 µA in attempt 1, from a run that had not settled
+from its start (S3). Solver stops remain (S4).
 
 Power-up at the extreme codes and slow ramps
 --------------------------------------------
@@ -811,6 +859,24 @@ Measured values lost between sweeps
 Mismatch samples on every core
    ``signoff sim --samples`` uses every core by default, so the population
    run passes ``-j 1``.
+
+Detector lost on stepping up its reference
+   In attempt 2 a rise detector that switched to a 0.8 µA reference when
+   blank rose cleared hp before hp reached its plateau, so a slow ramp
+   ended blank early. A separate slope detector that is never cleared, with
+   its trip node on an rhigh, took its place.
+
+Regulated precharge
+   A variant of attempt 2 kept the precharge on while out stayed above a
+   second comparator's level near 0.7 VTH+. Because out lags the mirror's
+   current, it overshot into starvation (code 31 25 °C above its trip
+   took 226 µs) and its toggling stopped the transient. It was dropped.
+
+Code 31 sweep started inside the hysteresis
+   The power-up bench's sweep for the trip of code 31 started at 115 °C and
+   found the flag high at the slow corner, because the operating point there
+   lies inside code 31's hysteresis band. It now starts at 95 °C, as the
+   codes bench does for code 31.
 
 Gates in the idd transient
    About 1,500 kit MOS devices cost 25 ms per time point, mostly in loading

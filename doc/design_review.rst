@@ -184,26 +184,28 @@ Review of the first circuit as built
      - tt, 160 °C, code 7, flag high: a vdd step from 3.0 to 3.3 V in
        10 µs re-blanked the Schmitt input and the flag was low for 285 µs.
      - High
-     - Not fixed in this version. Attempt 1 held the flag in a latch while
-       blank is high and reset the Schmitt input only while the held flag
-       is low. It held the flag at tt, but its transients stopped at blank
-       edges at the slow and fast corners and the review below broke it, so
-       it did not land (design notes, "Supply transients").
-     - Pending ``supply_step_hold``.
+     - Not fixed. Three attempts were built (design notes, "Supply
+       transients"): a flag latch with a re-bias of s, a leakage-timed flag
+       filter with a free Schmitt input, and the same filter with the
+       landed blanking. None met every row at tt, so none landed.
+     - Pending ``supply_step_hold``, with the three attempts' figures.
    * - R13
      - A step from 3.6 to 3.0 V left s above its bias, the mirror starved
        and the flag was low for 241 to 259 µs at every corner.
      - High
-     - Not fixed in this version. Attempt 1 added a fall detector and a
-       re-bias switch that pulls s down while blank holds a high flag.
+     - Not fixed. Attempt 1 added a fall detector and a re-bias switch that
+       pulls s down while blank holds a high flag, and attempts 2 and 3 a
+       filter that outlasts the starvation. Attempt 3 held the flag through
+       the −0.6 V step at tt, and missed power-up rows.
      - Pending ``supply_step_hold`` and ``supply_step_quiet_fall``.
    * - R14
      - A 1 ms power-up ramp raised a false flag: 88 µs above 0.3 V at
        125 °C at tt, and 1073 µs at −40 °C at the slow corner.
      - High
-     - Not fixed in this version. Attempt 1 kept the rise detector armed
-       during blanking, so that blank lasts while vdd rises faster than
-       about 2 V/ms. It kept 1 µs and 1 ms ramps quiet at tt.
+     - Not fixed. Attempt 1 kept the rise detector armed during blanking,
+       and attempts 2 and 3 held the timer with a slope detector while vdd
+       rises faster than about 1 V/ms. All three kept 1 µs and 1 ms ramps
+       quiet at tt, and all three stopped the solver on some slow ramps.
      - Own rows ``powerup_ramp_quiet`` and ``powerup_ramp_trip`` of the
        ``powerup_drive`` bench, pending with their figures.
    * - R15
@@ -272,7 +274,11 @@ Attempt 1 at the supply transients (the flag hold, the fall detector and
 the re-bias switch) was reviewed before sign-off by a reviewer who had only
 the specification and the changed circuit, and who ran attack decks on a
 copy of it at tt (schematic core, about 23 runs). Attempt 1 did not land,
-so these findings stand against it, and the next attempt must answer them.
+so these findings stand against it. The same attack cases ran on attempt 3
+at tt: S1 still held (the flag never rose in 1.5 ms), S2's single step left
+a stale flag for 11.05 ms and its 1 kHz wave stopped the solver, S3 gave
+3.25 µA from a run that had not settled, and solver stops remained (S4).
+Attempts 2 and 3 did not land either, so they were not reviewed further.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +300,8 @@ so these findings stand against it, and the next attempt must answer them.
        gap between edges to recover. The run also stopped on a too-small
        time step at three blank edges and finished only with a 30 ns
        largest step.
-     - Pending ``supply_step_hold``, against the next attempt.
+     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
+       (design notes, "Supply transients").
    * - S2
      - tt, code 7, flag high, die 25 °C below its rising trip: a single
        +0.3 V step (1 µs edges) kept the flag high until 728 µs, and 1 kHz
@@ -303,7 +310,8 @@ so these findings stand against it, and the next attempt must answer them.
      - Not fixed. The re-bias switch pulls s down for the whole blank, out
        is driven to vdd, and after the release out falls only as fast as s
        returns to its bias, about 0.7 ms.
-     - Pending ``supply_step_hold``, against the next attempt.
+     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
+       (design notes, "Supply transients").
    * - S3
      - tt, 125 °C, flag low, a 3.0 to 3.6 V step: the supply current
        averages 23.5 µA for 40 µs after the step, and a 2 kHz square wave
@@ -313,11 +321,13 @@ so these findings stand against it, and the next attempt must answer them.
        vdd stops, and its ratioed inverter then draws a crowbar current;
        the running timer adds about 1 µA. The specification's 2 µA is a
        steady figure with the flag low, which ``idd_125`` holds.
-     - Pending ``supply_step_hold``, against the next attempt.
+     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
+       (design notes, "Supply transients").
    * - S4
      - Transients stopped with "timestep too small" on vdd at blank edges
        in three of the attack decks (tt and fast, 126 to 156 °C).
      - Low
      - Not fixed. The same stops at the slow and fast corners kept
        attempt 1 from landing.
-     - Pending ``supply_step_hold``, against the next attempt.
+     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
+       (design notes, "Supply transients").
