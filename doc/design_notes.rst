@@ -366,7 +366,12 @@ threshold detector, and the specification asks code 0 to trip above
 165 °C, which leaves at most 10 °C. A die that is trimmed to code 0 leaks
 far more than the typical die, so its own code 0 trips near 150 °C and it
 has about 25 °C of overdrive at 175 °C, as the overdrive row judges for
-code 31. The row stays unmet with its figures in ``signoff/pending``.
+code 31. At tt and slow the delay also comes from the precharge, which
+leaves the input stack a sixteenth of the leakage when blank ends. Attempt
+2 of the supply-transient fix below, whose precharge ended with the rise of
+vdd, raised the flag at code 0 in 97.2 µs at tt, attempt 1 did not raise
+it within its run at slow and attempt 3 took 208.3 µs at tt. None landed,
+so the row stays unmet with its figures in ``signoff/pending``.
 
 The 1 ms ramp raises a false flag at 125 °C at tt (review R14), and the
 slow ramps stop the solver with "timestep too small" on vdd at a blanking

@@ -245,8 +245,10 @@ Review of the first circuit as built
      - The ``powerup_drive`` bench judges codes 0 and 31 at 175 °C and code
        31 25 °C above its own trip. Code 31 rises within 73 to 161 µs.
        Code 0 has only 0.1 to 4.6 °C of overdrive at 175 °C and rises after
-       444 to 628 µs, which no threshold detector can shorten without more
-       overdrive (design notes, "Power-up at the extreme codes").
+       444 to 628 µs. At fast no detector answers 0.1 °C within 200 µs, and
+       at tt and slow the precharge delays it, which attempt 2 of the
+       supply-transient fix avoided at tt (design notes, "Power-up at the
+       extreme codes").
      - Own rows ``powerup_trip_code31`` and
        ``powerup_trip_code31_overdrive``, met at every corner, and
        ``powerup_trip_code0``, pending with its figures.
