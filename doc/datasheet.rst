@@ -419,11 +419,19 @@ noise, sets the release.
 Supply current
 --------------
 
-With the flag low, the block draws only leakage. At tt and 3.3 V it is 622 nA at 125 °C and 18.8 nA
-at 27 °C, of which the search's standard cells draw 581 nA and 17.9 nA. The current of
+With the flag low, the block draws only leakage. At tt and 3.3 V it is
+6.3 nA at −40 °C, 18.8 nA at 27 °C, 622 nA at 125 °C and 1.27 µA at
+140 °C, and the search's standard cells draw most of it (5.7, 17.9, 581
+and 985 nA). The figures come from ``signoff sim signoff/gunlek.toml idd
+--corner tt --at temp=-40,0,27,60,100,125,140`` (extracted core, the search
+as standard cells from its synthesised netlist before placement). The current of
 vdd includes the Schmitt trigger's two branches, which draw their current
 from the load voltage and so grow with the leakage, and the current of
-vdd_core includes the leakage of the search's 111 standard cells.
+vdd_core includes the leakage of the search's 111 standard cells. At
+140 °C the flag is still low, but the Schmitt trigger's input lies above
+VTH− and its branches draw 233 nA.
+
+.. image:: idd_vs_temp.png
 
 Layout
 ------

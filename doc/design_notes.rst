@@ -391,9 +391,50 @@ the transient alone at 125 °C, 250 ns stopped at the edge while 100 and
 the bench gives 40.6 nA at tt (``signoff sim signoff/gunlek.toml idd
 --corner tt``, extracted core), against 19.8 nA with rectangular units: the
 combed units' shallower slope leaves them more current at 125 °C. The
-sweep from −40 to 140 °C that review R20 asked for was started on
-attempt 1's start-up and stopped before it finished, and has not been run
-on the landed one.
+sweep from −40 to 140 °C that review R20 asked for is ``make idd-sweep``
+(``signoff sim signoff/gunlek.toml idd --corner tt --at
+temp=-40,0,27,60,100,125,140``, extracted core). Every point finished, once
+the gate deck's rail ramped over 100 µs (design failures below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (°C)
+     - −40
+     - 0
+     - 27
+     - 60
+     - 100
+     - 125
+     - 140
+   * - idd_na (nA)
+     - 6.30
+     - 10.26
+     - 18.82
+     - 55.20
+     - 241.4
+     - 621.6
+     - 1266
+   * - Gates (nA)
+     - 5.72
+     - 9.55
+     - 17.93
+     - 53.74
+     - 235.6
+     - 580.9
+     - 985.0
+   * - Analog (nA)
+     - 0.57
+     - 0.72
+     - 0.88
+     - 1.46
+     - 5.84
+     - 40.6
+     - 281.4
+
+The analog current grows from 41 to 281 nA between 125 and 140 °C because
+the Schmitt input then lies above VTH−, where its two branches conduct
+(233 nA at 140 °C).
 
 The search's gates are in idd_na as kit cells. ``make`` synthesises
 rtl/trim_sar.sv with Yosys onto sg13g2_stdcell (111 cells) and
@@ -894,6 +935,9 @@ Gate deck stopped at the first point
    small" at the first point, and with a 10 µs ramp at 1.8 µs, at largest
    steps of 1 and 10 µs alike. The rail now ramps and the deck uses Gear
    integration, so 2 ms runs in about 50 s.
+   At −40 and 0 °C the 10 µs ramp still stopped the deck at about 2 µs,
+   so the rail and the tester's inputs now ramp over 100 µs and rst_n is
+   released at 150 µs. The gate current at 27 and 125 °C did not change.
 
 Flag constrained by a largest delay alone
    check_setup reported flag as an input without a delay and the first

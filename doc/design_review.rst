@@ -238,7 +238,8 @@ Review of the first circuit as built
        of leakage over which ±3 °C holds.
      - ``make model-population`` gives the fraction of dies outside ±3 °C
        and the range of leakage over which ±3 °C holds, recorded in the
-       design notes. The datasheet waits (pending ``datasheet``).
+       design notes, and the datasheet ("Production figures") states the
+       range of leakage over which the trimmed trip holds ±3 °C.
    * - R18
      - Power-up was judged at code 16 only.
      - Medium
@@ -265,8 +266,8 @@ Review of the first circuit as built
      - Low
      - The idd transient runs with a largest step of 100 ns from the start,
        over 10 ms.
-     - ``idd_125`` and ``idd_27`` at tt. The sweep from −40 to 140 °C has
-       not been run on this design (design notes, "Supply current").
+     - ``idd_125`` and ``idd_27`` at tt, and ``make idd-sweep`` from −40
+       to 140 °C, recorded in the design notes ("Supply current").
 
 
 Review of the changed start-up

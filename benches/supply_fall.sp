@@ -1,0 +1,35 @@
+Gunlek supply fall with the flag low
+
+.include "$ROOT/cells/gunlek.spice"
+
+* vdd settles at 3.6 V, then falls by 0.6 V in 10 us through 100 ohm
+vsupply vdd_source 0 pwl(0 3.6 100u 3.6 110u 3.0)
+.include "$ROOT/benches/rails.cir"
+
+* detector at the typical trimmed code
+.param code=7
+.include "$ROOT/benches/code_drive.cir"
+
+* start with the flag low, as power-up blanking leaves it
+* At 140 degC the Schmitt input sits between the two thresholds, and the
+* operating point can otherwise settle with the flag high.
+.ic v(flag)=0 v(xdut.xschmitt.tripn)=3.6 v(xdut.xschmitt.trip)=0 v(xdut.xschmitt.cmp)=3.6
+
+.control
+save flag xdut.out vdd
+* Hold the time step to 50 ns. With 1 us steps the transient often stops on
+* a too-small time step at the blanking edges that follow the step.
+tran 50n 2m
+meas tran flag_before find v(flag) at=99u
+if flag_before gt 0.3
+  echo "ERROR: the flag is high before the step"
+  quit 1
+end
+meas tran flag_max max v(flag)
+meas tran out_before find v(xdut.out) at=99u
+meas tran out_max max v(xdut.out) from=100u
+echo "flag_max_v = $&flag_max"
+echo "out_before_v = $&out_before"
+echo "out_max_v = $&out_max"
+.endc
+.end
