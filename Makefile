@@ -33,8 +33,9 @@ signoff: build/trim_sar_cosim.vvp $(LOGIC_GATES) gds extract
 	@echo "pending rows:"
 	@cat signoff/pending
 
-# Run the project's own tests
+# Run the project's own tests, installing the plot script's matplotlib first
 test: build/trim_sar_cosim.vvp
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	bash tests/run.sh
 
 lock:
