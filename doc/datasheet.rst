@@ -475,10 +475,12 @@ The following cases are not met by this version and stand in
   0.6 V starves the mirror and drops a high flag for about 0.25 ms. A step
   with the flag low leaves it low. If the flag is used as a shutdown
   request, latch it in the core or filter its falling edge.
-- A power-up ramp of 1 ms can raise a false flag at 125 °C (88 µs at tt)
-  and at −40 °C at the slow corner (about 1 ms). A 10 µs ramp, as the
-  specification asks, and a 1 µs ramp are clean. Ignore the flag for 2 ms
-  after vdd is up if the supply ramps slowly.
+- A power-up ramp of 1 ms can raise a false flag: at 125 °C at tt the flag
+  reaches 3.28 V during the ramp (``signoff sim signoff/gunlek.toml
+  powerup_drive --corner tt``, extracted core), and several 1 ms ramps stop
+  the simulator, so they are not judged. A 10 µs ramp, as the specification
+  asks, and a 1 µs ramp stay below 4.1 mV where they ran. Ignore the flag
+  for 2 ms after vdd is up if the supply ramps slowly.
 - At 175 °C a die at code 0 has little overdrive, because code 0 trips at
   170 to 175 °C on a typical die, and the flag rises 444 to 628 µs after
   power-up instead of within 200 µs. A die that is trimmed to code 0 leaks
