@@ -373,7 +373,9 @@ load. With vdd_core absent, the level shifters steer every group to s
 search's logic needs no reset for the flag to work.
 
 At 175 °C the flag rises 90 to 111 µs after a 10 µs ramp at code 16, 73
-to 97 µs with vdd_core absent, and 73 to 97 µs at code 31. A die 25 °C
+to 97 µs with vdd_core absent, and 73 to 97 µs at code 31 (``signoff sim
+signoff/gunlek.toml powerup``, ``powerup_norst`` and ``powerup_drive`` at
+tt, slow and fast, extracted core). A die 25 °C
 above the trip of its code rises within 121 to 161 µs (code 31). At −40 and
 125 °C the flag stays below 4.4 mV. The plot shows a power-up at 175 °C at
 tt.
@@ -395,11 +397,12 @@ not vary junction leakage in its mismatch models.
 The search keeps the largest code whose rising trip lies above 150 °C, so
 a trimmed die trips between 150 °C and the next code's step above it. The
 steps are about 1.8 °C near the typical code, but 5.5 °C from code 0 to 1
-and 3.9 °C from code 1 to 2. A die that leaks more than about twice the
+and 3.9 °C from code 1 to 2 (model at tt [3]). A die that leaks more than about twice the
 typical die is trimmed to code 0 or 1 and can trip more than 3 °C high. The
 trimmed trip holds ±3 °C for a die leakage of 0.24 to 1.99 times the
 typical die at tt (0.22 to 1.79 at slow, 0.30 to 2.41 at fast), and
-±1.5 °C for 0.27 to 1.11 times at tt (model, no mismatch). A die that leaks
+±1.5 °C for 0.27 to 1.11 times at tt (model, no mismatch, ``make
+model-population`` [2]). A die that leaks
 less than the lower end trips above 153 °C even at code 31.
 
 The plot gives the rising trip of every code from the model beside the
@@ -411,7 +414,7 @@ five codes swept on transistors.
 
 The chatter estimate comes from a .noise run, because the simulator's
 devices are silent in transient, and it is labelled as an estimate. The
-noise at the Schmitt input is 1.55 to 1.70 mV rms over the corners, or about 0.02 °C. A release needs the input to fall
+noise at the Schmitt input is 1.55 to 1.70 mV rms over the corners, or about 0.02 °C ([3]). A release needs the input to fall
 through the whole hysteresis, about 450 σ, so the estimated chance of a false
 release within ten years is negligible (10^-45000). The hysteresis, not the
 noise, sets the release.

@@ -924,6 +924,22 @@ Code 31 sweep started inside the hysteresis
    lies inside code 31's hysteresis band. It now starts at 95 °C, as the
    codes bench does for code 31.
 
+Supply step run shortened
+   The step bench was cut from 2 ms to 800 µs to save CI time. Two of its
+   runs at tt (+0.3 V at 125 °C) then stopped on "timestep too small" at
+   160 µs, and so did the 2 ms run with the fall folded into the same deck
+   through a start_v parameter, although supply_step_quiet was met before.
+   The step deck is back to the text that met the row, and the −0.6 V fall
+   runs in a deck of its own (benches/supply_fall.sp) with literal values.
+
+Power-up bench figures after a sweep
+   In the overdrive case of powerup_drive the stop time, kept as a vector,
+   was gone after the DC sweep, so the measure of the lowest flag after the
+   ramp found no value. It is now read from a string variable. The time to
+   a high flag after a 1 ms ramp came out negative where the flag rose
+   during the ramp; it is now 0 when the flag is high from the ramp's end
+   on, and the last rise after a low otherwise.
+
 Gates in the idd transient
    About 1,500 kit MOS devices cost 25 ms per time point, mostly in loading
    the matrix, or four minutes per simulated millisecond at the 100 ns
