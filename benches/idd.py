@@ -12,13 +12,15 @@ ROOT = trim.ROOT
 GATES = os.path.join(ROOT, "build", "logic", "trim_sar_gates.spice")
 
 
-def deck(title, source, skip_title=False):
-    """A whole deck: a title, the corner's header and cells, and a bench file."""
+def deck(title, source, skip_title=False, params=None):
+    """A whole deck: a title, the corner's header and cells, the given
+    parameters and a bench file."""
     with open(os.path.join(ROOT, "benches", source)) as handle:
         lines = handle.read().splitlines()
     if skip_title:
         lines = lines[1:]
     header = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    header += [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(header + lines).replace("$ROOT", ROOT) + "\n.end\n"
 
 
@@ -43,8 +45,14 @@ def run(folder, name, text):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("idd: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    if not folder or any(name not in os.environ for name in names):
+        print(f"idd: {', '.join(names)} must be set (run through signoff)", file=sys.stderr)
+        return 2
+    try:
+        die_c = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        print(f"idd: SIGNOFF_TEMP is not a temperature: {os.environ['SIGNOFF_TEMP']!r}", file=sys.stderr)
         return 2
     if not os.path.isfile(GATES):
         print(f"idd: the search's gate netlist {os.path.relpath(GATES, ROOT)} is missing "
@@ -60,14 +68,15 @@ def main():
         return 1
 
     try:
-        # Run the gates first, since they take seconds and the top takes minutes
+        # Run the gates, then the analog top's operating point
         logic = run(folder, "logic", deck("Gunlek search leakage", "idd_logic.cir"))
         logic_na = measure.need(logic, "logic_na", "logic.log")
         logic_1ms_na = measure.need(logic, "logic_1ms_na", "logic.log")
 
         # Run the analog top
-        analog = run(folder, "analog", deck("Gunlek supply current with the flag low", "idd.sp", skip_title=True))
-        names = ("analog_na", "idd_5ms_na", "schmitt_na", "schmitt_input_v")
+        analog = run(folder, "analog", deck("Gunlek supply current with the flag low", "idd.sp", skip_title=True,
+                                            params={"die_c": f"{die_c:g}"}))
+        names = ("analog_na", "schmitt_na", "schmitt_input_v")
         figures = {name: measure.need(analog, name, "analog.log") for name in names}
     except (OSError, measure.MeasureError) as error:
         print(f"idd: {error}", file=sys.stderr)

@@ -11,6 +11,7 @@ cflag flag 0 1p
 * tester: trim enable low, no clock, code_in at 16
 rtrim trim_en 0 1k
 rclk clk 0 1k
+abridge_clk [clk] [d_clk] core_in
 rcode_in4 core_source code_in4 10k
 rcode_in3 code_in3 0 10k
 rcode_in2 code_in2 0 10k

@@ -17,9 +17,12 @@ vsupply vdd_source 0 pwl(0 3.6 100u 3.6 110u 3.0)
 
 .control
 save flag xdut.out vdd
-* Hold the time step to 50 ns. With 1 us steps the transient often stops on
-* a too-small time step at the blanking edges that follow the step.
-tran 50n 2m
+* Gear integration, with the largest step at 1 us: ten times faster than the
+* trapezoidal rule at 50 ns, and it ran to the end at every corner and both
+* temperatures. Run at 1 us, the trapezoidal rule stops the rise bench
+* (supply_step.sp) on a too-small time step at a blanking edge.
+option method=gear
+tran 50n 2m 0 1u
 meas tran flag_before find v(flag) at=99u
 if flag_before gt 0.3
   echo "ERROR: the flag is high before the step"

@@ -48,7 +48,11 @@ if above_trip gt 0
 end
 
 * The run covers the starved mirror after a fall, about 0.6 ms at the trip.
-tran 100n 1m
+* Gear integration, with the largest step at 1 us: three times faster than
+* the trapezoidal rule at 100 ns, which also stopped on a too-small time step
+* on the +0.3 V step at the slow and fast corners.
+option method=gear
+tran 100n 1m 0 1u
 let last = length(time) - 1
 if time[last] lt 0.9999m
   echo "ERROR: the transient stopped early"

@@ -14,6 +14,27 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 SWEEP = f"dc temp {measure.UP[0]} {measure.UP[1]} 0.25"
 DOWN_SWEEP = f"dc temp {measure.DOWN[0]} {measure.DOWN[1]} -0.25"
 
+# The search's clock: 1736 cycles of 10 us from 45 us, written to clock.txt for
+# the deck's digital source. As a pulse source of 20 ns edges, each edge was a
+# breakpoint after which the solver started again from a 2 ns step, which made
+# two thirds of the 62,000 time points of a search at tt. An event of a
+# digital source only shortens the step to its time.
+CLOCK_START = 45e-6
+CLOCK_PERIOD = 10e-6
+CLOCK_CYCLES = 1736
+
+
+def write_clock(folder):
+    """Write the search's clock for d_source: each edge where the pulse source's
+    20 ns ramp crossed half of vdd_core."""
+    lines = ["* time clk", "0 0s"]
+    for cycle in range(CLOCK_CYCLES):
+        rise = CLOCK_START + cycle * CLOCK_PERIOD + 10e-9
+        lines += [f"{rise:.9e} 1s", f"{rise + CLOCK_PERIOD / 2:.9e} 0s"]
+    with open(os.path.join(folder, "clock.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 # Print steps of the search transient. ngspice sometimes stops with
 # "timestep too small" where a zero-biased rhigh meets a logic edge, and
 # another print step moves its time points off that spot.
@@ -153,6 +174,7 @@ def main():
         with open(os.path.join(ROOT, "benches", "trim_search.cir")) as handle:
             search = handle.read()
         search_deck = deck("Gunlek trim search", search)
+        write_clock(folder)
         for step in PRINT_STEPS:
             try:
                 run(folder, "search", search_deck.replace("tran 200n 17.5m 0 1u", f"tran {step} 17.5m 0 1u"))

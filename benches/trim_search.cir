@@ -6,13 +6,13 @@
 xdut vdd vdd_core 0 code_n4 code_n3 code_n2 code_n1 code_n0 trial_rst flag flag_core gunlek
 cflag flag 0 1p
 
-* tester: reset, trim enable, a clock of 1736 cycles, then trim enable low
+* tester: reset, trim enable, a clock of 1736 cycles (clock.txt), then trim enable low
 vrst rst_source 0 pwl(0 0 20u 0 20.02u {vdd_core})
 rrst rst_source rst_n 1k
 vtrim trim_source 0 pwl(0 0 40u 0 40.02u {vdd_core} 17.42m {vdd_core} 17.42002m 0)
 rtrim trim_source trim_en 1k
-vclk clk_source 0 pulse(0 {vdd_core} 45u 20n 20n 4.98u 10u 1736)
-rclk clk_source clk 1k
+.model clock_file d_source input_file="clock.txt"
+aclk [d_clk] clock_file
 
 * tester stores code_out and writes it back to code_in
 bstore4 store4 0 v = v(code_out4)
