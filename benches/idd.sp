@@ -28,16 +28,18 @@ creplica replica_flag 0 1p
 * point. A transient does not reach it: at 27 degC the sense node still
 * moved after 10 ms. At 125 degC the operating point settles with flag and
 * blank low, the state that power-up leaves. The sweep carries that state to
-* the die temperature 1 degC at a time, each point starting from the one
-* before, because a cold operating point solved on its own can settle with
-* blank high. At 125 degC itself it takes one step beyond, so that the
+* the die temperature in steps of at most 5 degC, each point starting from
+* the one before, because a cold operating point solved on its own can settle with
+* blank high. Steps of 1 degC gave 0.2428 nA at 27 degC and tt, steps of
+* 5 degC 0.2426 nA; below 0 degC each point needs gmin stepping, so fewer
+* points take less time. At 125 degC itself the sweep takes one step beyond, so that the
 * results stay vectors.
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out xdut.blank
 let stop = die
 let step = -1
 let index = 0
 if abs(die - 125) gt 1e-3
-  let index = ceil(abs(die - 125))
+  let index = ceil(abs(die - 125) / 5)
   let step = (die - 125) / index
 else
   let stop = 124
