@@ -987,6 +987,35 @@ Two drawings at once
    own. ``signoff run signoff/leak_dac.toml`` on a clean copy then caught
    both layout faults.
 
+Trim search stopped on a 2 ns logic edge
+   With the search clocked from a digital source, the trim bench at the fast
+   corner stopped on "timestep too small" at 2.915 ms, at a clock edge after
+   a 1 µs step, at every print step, largest step (0.5 to 2 µs), Gear
+   integration and clock shift of 5 to 30 ns that was tried. The logic's
+   outputs entered the 10 kΩ drivers with 2 ns edges. With 20 ns edges the
+   search ran through at every corner and found the same codes and trips as
+   before (``signoff sim signoff/gunlek.toml trim`` at tt, slow and fast:
+   codes 7, 6 and 9, rising trips 151.41, 151.34 and 151.12 °C). The
+   power-up benches, which share the bridge, gave the same figures as
+   before at every corner.
+
+Integration of the supply-transient benches
+   Each transient bench stops now and then on "timestep too small" with
+   trouble on vdd, where the start-up block's Schmitt stage switches at the
+   end of a blanking. The supply_step deck held to 50 ns with the
+   trapezoidal rule ran all 12 cases, and was tried with other settings to
+   cut its four minutes a case. Over the 12 cases (``signoff sim
+   signoff/gunlek.toml supply_step`` at tt, slow and fast), Gear's rule at a
+   largest step of 1 µs stopped in 1 case, with abstol at 1e-13 in 2, with
+   vntol at 10 µV in 4, at 200 ns in 2, and the trapezoidal rule at 1 µs
+   stopped in 3 and at 250 ns in 2. The supply_step deck therefore keeps
+   its 50 ns. On powerup_drive, Gear's rule at 1 µs stopped 4 of the 8 cases
+   at tt, one of them a met row, so that deck keeps the trapezoidal rule at
+   100 ns. Gear's rule at 1 µs ran every case of supply_fall (6 of 6) and
+   17 of the 18 cases of supply_step_hold, against 15 of 18 before, in a
+   third of the time or less, and those two decks now use it. The 1 ms
+   ramp at −40 °C stopped under every setting that was tried.
+
 Supply step
 ~~~~~~~~~~~
 

@@ -264,8 +264,9 @@ Review of the first circuit as built
      - The idd transient stopped at the blanking edge at some
        temperatures, and signoff voids a run after any ngspice error.
      - Low
-     - The idd transient runs with a largest step of 100 ns from the start,
-       over 10 ms.
+     - The idd bench no longer runs a transient of the analog top. It
+       solves the settled operating point, swept from 125 °C to the die
+       temperature, and fails if the flag or blank is high there.
      - ``idd_125`` and ``idd_27`` at tt, and ``make idd-sweep`` from −40
        to 140 °C, recorded in the design notes ("Supply current").
 

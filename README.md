@@ -103,7 +103,7 @@ The logic bench (`tests/logic/run.sh`, Icarus) draws 1,000 dies at each of tt, s
 
 The flow bench (`flow/run.py`) runs the search through OpenROAD-flow-scripts on platform ihp-sg13g2 into `build/flow/`, with `flow/config.mk` and `flow/trim_sar.sdc` (100 kHz clock, 5 % derate on cells and nets, early and late). It then times the routed netlist and its SPEF in OpenSTA with the slow and then the fast Liberty, one corner at a time. The tester's inputs and the shifter outputs each get a fifth of the period. The flag has no relation to the clock, so its path to the first synchroniser stage is bounded to 100 ns and has no hold check. A run takes about 80 s on two threads.
 
-The idd bench (`benches/idd.py`) adds the leakage of the search's gates to the analog supply current. The gate netlist is made by `make build/logic/trim_sar_gates.spice` (Yosys, then `tools/gates_spice.py` with the kit's cell netlists), and runs on vdd_core in `benches/idd_logic.cir` as in operation: the clock stopped, trim_en low, code_in 16, and rst_n pulsed at power-up. It runs in a deck of its own, because at the analog deck's 100 ns step the gates alone took 4 minutes for each simulated millisecond in a test run.
+The idd bench (`benches/idd.py`) adds the leakage of the search's gates to the analog supply current. The gate netlist is made by `make build/logic/trim_sar_gates.spice` (Yosys, then `tools/gates_spice.py` with the kit's cell netlists), and runs on vdd_core in `benches/idd_logic.cir` as in operation: the clock stopped, trim_en low, code_in 16, and rst_n pulsed at power-up. The gates run a 2 ms transient in a deck of their own. The analog deck (`benches/idd.sp`) solves the settled operating point instead of a transient, because at 27 °C the sense node still moved after 10 ms. It starts at 125 °C, where the operating point settles with flag and blank low, and sweeps the temperature to the die's in steps of at most 5 °C.
 
 ## Ports
 
@@ -146,8 +146,8 @@ Both commands build what they need into `build/` first. Other targets:
 | `make model-params` | Runs the model bench at tt, slow and fast and writes its fitted parameters to `model/params/` (not run in CI) |
 | `make model-population` | The model's block runs over 100 mismatch samples at tt, then the trim residual of 10,000 dies at each corner (not run in CI) |
 | `make flow` | Runs the search through the kit's stock OpenROAD flow with `flow/run.py` into `build/flow/`, then prints the routing violations and the setup and hold slack at slow and fast (the flow bench) |
-| `make plot-runs` | The model and trim benches at tt, slow and fast into `build/plots/`, one run at a time (about 45 minutes, not run in CI) |
-| `make idd-sweep` | The idd bench at tt from -40 to 140 °C into `build/plots/idd.tt`, one point at a time, each over half an hour at low temperature (not run in CI) |
+| `make plot-runs` | The model and trim benches at tt, slow and fast into `build/plots/`, one run at a time (not run in CI) |
+| `make idd-sweep` | The idd bench at tt from -40 to 140 °C into `build/plots/idd.tt`, one point at a time (not run in CI) |
 | `make plots` | Draws the plots of `doc/` from the runs in `build/plots/` with `tools/plots.py`. `make plots PLOTS="flag_vs_temp trip_vs_code"` draws some of them |
 
 The mismatch samples draw the kit's mismatch of every MOS (threshold, mobility, width and length), of the resistors and of the MIM capacitors. The kit does not mismatch junction leakage, so the mismatch rows cover the mirror, the load and the Schmitt trigger, not the leakage units.
