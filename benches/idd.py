@@ -1,14 +1,13 @@
 """Supply current bench: the analog top and the search's gates, each in its own deck."""
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-import trim  # noqa: E402
+import spice  # noqa: E402
 
-ROOT = trim.ROOT
+ROOT = spice.ROOT
 GATES = os.path.join(ROOT, "build", "logic", "trim_sar_gates.spice")
 
 
@@ -19,28 +18,13 @@ def deck(title, source, skip_title=False, params=None):
         lines = handle.read().splitlines()
     if skip_title:
         lines = lines[1:]
-    header = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    header += [f".param {name}={value}" for name, value in (params or {}).items()]
-    return "\n".join(header + lines).replace("$ROOT", ROOT) + "\n.end\n"
+    return spice.deck(title, "\n".join(lines), params=params)
 
 
 def run(folder, name, text):
     """Run one deck with ngspice in the run folder and return its values."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"idd: running {name}.sp", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "ROOT": ROOT})
-    log = result.stdout + result.stderr
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as handle:
-        handle.write(log)
-    errors = trim.ERROR.findall(log)
-    if result.returncode != 0 or errors:
-        tail = "\n".join(line for line in log.splitlines() if trim.ERROR.search(line))[-2000:]
-        raise measure.MeasureError(f"{name}.sp failed (exit {result.returncode}):\n{tail}")
-    return measure.read_values(log_path)
+    spice.run(folder, name, text, "idd")
+    return measure.read_values(os.path.join(folder, f"{name}.log"))
 
 
 def main():
@@ -59,7 +43,7 @@ def main():
               "(make build/logic/trim_sar_gates.spice)", file=sys.stderr)
         return 1
     try:
-        missing = trim.missing_extractions(os.environ["SIGNOFF_NETLIST"])
+        missing = spice.missing_extractions(os.environ["SIGNOFF_NETLIST"])
     except OSError as error:
         print(f"idd: cannot read the netlist: {error}", file=sys.stderr)
         return 1

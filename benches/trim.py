@@ -1,16 +1,13 @@
 """Trim bench: the search in a transient, then trip point sweeps at the code found."""
 
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|failed to load|meas.* failed!", re.M)
+ROOT = spice.ROOT
 SWEEP = f"dc temp {measure.UP[0]} {measure.UP[1]} 0.25"
 DOWN_SWEEP = f"dc temp {measure.DOWN[0]} {measure.DOWN[1]} -0.25"
 
@@ -105,52 +102,13 @@ class Mismatch(Exception):
         self.figures, self.failures = figures, failures
 
 
-def deck(title, body, code=None):
-    """A whole deck: the corner's header and cells, the analog top and a body."""
-    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{ROOT}/cells/gunlek.spice"']
-    if code is not None:
-        lines.append(f".param code={code}")
-    return "\n".join(lines) + "\n" + body.replace("$ROOT", ROOT) + "\n.end\n"
-
-
-def run(folder, name, text):
-    """Run one deck with ngspice in the run folder and return its log."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"trim: running {name}.sp", flush=True)
-    # ROOT lets ngspice resolve $ROOT in the includes of included files
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "ROOT": ROOT})
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    errors = ERROR.findall(log)
-    if result.returncode != 0 or errors:
-        tail = "\n".join(line for line in log.splitlines() if ERROR.search(line))[-2000:]
-        raise measure.MeasureError(f"{name}.sp failed (exit {result.returncode}):\n{tail}")
-    return log
-
-
-# The drawn core, which the bench must simulate as extracted
-DRAWN = ("leak_dac", "mirror")
-
-
-def missing_extractions(netlist):
-    """Drawn cells that the corner's netlist holds as schematics or not at all."""
-    with open(netlist) as handle:
-        text = handle.read()
-    return [cell for cell in DRAWN if not re.search(rf"^\* {cell}, extracted by .*\n(\*.*\n)*\.subckt {cell} ", text, re.M)]
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
         print("trim: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
         return 2
     try:
-        missing = missing_extractions(os.environ["SIGNOFF_NETLIST"])
+        missing = spice.missing_extractions(os.environ["SIGNOFF_NETLIST"])
     except OSError as error:
         print(f"trim: cannot read the netlist: {error}", file=sys.stderr)
         return 1
@@ -173,11 +131,12 @@ def main():
         # Run the search and store its values
         with open(os.path.join(ROOT, "benches", "trim_search.cir")) as handle:
             search = handle.read()
-        search_deck = deck("Gunlek trim search", search)
+        search_deck = spice.deck("Gunlek trim search", search, top=True)
         write_clock(folder)
         for step in PRINT_STEPS:
             try:
-                run(folder, "search", search_deck.replace("tran 200n 17.5m 0 1u", f"tran {step} 17.5m 0 1u"))
+                text = search_deck.replace("tran 200n 17.5m 0 1u", f"tran {step} 17.5m 0 1u")
+                spice.run(folder, "search", text, "trim")
                 break
             except measure.MeasureError as error:
                 if "Timestep too small" not in str(error) or step == PRINT_STEPS[-1]:
@@ -203,7 +162,8 @@ def main():
                 drive += handle.read()
         control = SWEEP_CONTROL.format(sweep=SWEEP, down=DOWN_SWEEP, neighbours=neighbours,
                                        fine_up=FINE.format(name="up"))
-        run(folder, "sweep", deck("Gunlek trim sweeps", drive + control, code=code))
+        sweep_deck = spice.deck("Gunlek trim sweeps", drive + control, top=True, params={"code": code})
+        spice.run(folder, "sweep", sweep_deck, "trim")
 
         figures, failures = measure.trim(folder, "search.log")
     except Mismatch as mismatch:

@@ -3,18 +3,14 @@
 import argparse
 import json
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+import spice  # noqa: E402
 from model import leakage, noise, params as parameters, trips  # noqa: E402
-
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|failed to load|meas.* failed!", re.M)
 
 # Block runs span the rising and falling trips of every code at every corner
 GRID_C = list(range(110, 190, 5))
@@ -29,8 +25,6 @@ START_CODE = 8
 
 # Schmitt input sweeps, in 1 mV steps
 SCHMITT_RANGE_V = (0.1, 1.9)
-
-DRAWN = ("leak_dac", "mirror")
 
 
 class BenchError(Exception):
@@ -201,29 +195,12 @@ print all
 """
 
 
-def deck(title, body, code=None, top=True):
-    lines = [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    if top:
-        lines.append(f'.include "{ROOT}/cells/gunlek.spice"')
-    if code is not None:
-        lines.append(f".param code={code}")
-    return "\n".join(lines) + "\n" + body.replace("$ROOT", ROOT) + "\n.end\n"
-
-
 def run(folder, name, text):
     """Run one deck with ngspice in the run folder and return its log."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"model: running {name}.sp", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "ROOT": ROOT})
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}.sp failed (exit {result.returncode}): " + "; ".join(errors[-5:]))
+    try:
+        log = spice.run(folder, name, text, "model")
+    except spice.RunError as error:
+        raise BenchError(f"{name}.sp failed (exit {error.code}): " + "; ".join(error.lines[-5:]))
     if "source stepping failed" in log:
         raise BenchError(f"{name}.sp: an operating point did not converge")
     return log
@@ -240,19 +217,12 @@ def need(values, name, log):
         raise BenchError(str(error))
 
 
-def missing_extractions(netlist):
-    with open(netlist) as handle:
-        text = handle.read()
-    return [cell for cell in DRAWN if not re.search(rf"^\* {cell}, extracted by .*\n(\*.*\n)*\.subckt {cell} ", text, re.M)]
-
-
 # Block runs
 
 def schmitt_runs(folder, temperatures, supply):
     steps = "".join(SCHMITT_STEP.format(temp=t, low=SCHMITT_RANGE_V[0], high=SCHMITT_RANGE_V[1], half=supply / 2)
                     for t in temperatures)
-    text = deck("Gunlek model: Schmitt thresholds over temperature",
-                SCHMITT_DECK.format(steps=steps), top=False)
+    text = spice.deck("Gunlek model: Schmitt thresholds over temperature", SCHMITT_DECK.format(steps=steps))
     log = run(folder, "schmitt", text)
     if "schmitt: FAILED" in log:
         raise BenchError("schmitt.sp: a threshold was not found")
@@ -268,8 +238,8 @@ def chain_runs(folder, temperatures, thresholds):
     steps = "".join(CHAIN_STEP.format(temp=t, start=START_CODE, units_start=START_CODE + trips.FIXED_UNITS,
                                       vth=vth, fixed=trips.FIXED_UNITS)
                     for t, vth in zip(temperatures, thresholds))
-    text = deck("Gunlek model: sense chain over temperature",
-                CHAIN_DECK.format(start=START_CODE, drive=code_drive(), steps=steps), top=False)
+    text = spice.deck("Gunlek model: sense chain over temperature",
+                      CHAIN_DECK.format(start=START_CODE, drive=code_drive(), steps=steps))
     run(folder, "chain", text)
     values = values_of(folder, "chain")
     rows = []
@@ -321,7 +291,9 @@ def code_sweeps(folder):
     steps = "".join(SWEEP_STEP.format(code=code, low=low, high=high, step=SWEEP_STEP_C)
                     for code, (low, high) in SWEEPS.items())
     first = next(iter(SWEEPS))
-    run(folder, "sweeps", deck("Gunlek model: trip points on transistors", SWEEP_DECK.format(steps=steps), code=first))
+    text = spice.deck("Gunlek model: trip points on transistors", SWEEP_DECK.format(steps=steps),
+                      top=True, params={"code": first})
+    run(folder, "sweeps", text)
     supply = need(values_of(folder, "sweeps"), "vdd_v", "sweeps.log")
     found = {}
     for code, span in SWEEPS.items():
@@ -336,9 +308,9 @@ def code_sweeps(folder):
 def noise_run(folder, die, code, supply):
     """Output noise at the Schmitt input half a degree above the rising trip, flag high."""
     temperature = die.trip(code) + 0.5
-    text = deck("Gunlek model: noise at the Schmitt input near the trip",
-                NOISE_DECK.format(code=code, drive=code_drive(), temp=f"{temperature:.3f}",
-                                  low=noise.BAND_HZ[0], high=noise.BAND_HZ[1]), top=False)
+    text = spice.deck("Gunlek model: noise at the Schmitt input near the trip",
+                      NOISE_DECK.format(code=code, drive=code_drive(), temp=f"{temperature:.3f}",
+                                        low=noise.BAND_HZ[0], high=noise.BAND_HZ[1]))
     log = run(folder, "noise", text)
     values = values_of(folder, "noise")
     spectrum = measure.read_table(os.path.join(folder, "noise_spectrum.dat"))
@@ -370,7 +342,7 @@ def main(arguments):
         return 2
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
-        missing = missing_extractions(os.environ["SIGNOFF_NETLIST"])
+        missing = spice.missing_extractions(os.environ["SIGNOFF_NETLIST"])
     except (KeyError, ValueError, OSError) as error:
         print(f"model: cannot read the corner's supply or netlist: {error}", file=sys.stderr)
         return 1

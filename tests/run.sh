@@ -11,6 +11,10 @@ signoff lock
 echo "== measurements"
 python3 tests/test_measure.py -v
 
+# Run the deck and ngspice runner tests
+echo "== spice runner"
+python3 tests/test_spice.py -v
+
 # Run the model tests
 echo "== model"
 python3 tests/test_model.py -v

@@ -8,7 +8,6 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
-import trim  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -141,34 +140,6 @@ class SolverFailures(unittest.TestCase):
     def test_missing_log_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.block(self.folder)
-
-
-class ExtractedCore(unittest.TestCase):
-    def netlist(self, text):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        path = os.path.join(folder, "cells.spice")
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
-
-    def test_both_extracted(self):
-        path = self.netlist("* leak_dac, extracted by the project\n* leak_dac\n.subckt leak_dac s d\n.ends\n"
-                            "* mirror, extracted by Magic\n* mirror\n.subckt mirror vdd s\n.ends\n")
-        self.assertEqual(trim.missing_extractions(path), [])
-
-    def test_schematic_mirror_is_missing(self):
-        path = self.netlist("* leak_dac, extracted by the project\n* leak_dac\n.subckt leak_dac s d\n.ends\n"
-                            "* mirror\n.subckt mirror vdd s\n.ends\n")
-        self.assertEqual(trim.missing_extractions(path), ["mirror"])
-
-    def test_absent_cells_are_missing(self):
-        path = self.netlist("* rload\n.subckt rload out vss\n.ends\n")
-        self.assertEqual(trim.missing_extractions(path), ["leak_dac", "mirror"])
-
-    def test_missing_netlist_fails(self):
-        with self.assertRaises(OSError):
-            trim.missing_extractions(os.path.join(tempfile.gettempdir(), "no_such_netlist.spice"))
 
 
 class TrimBench(unittest.TestCase):
