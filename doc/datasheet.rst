@@ -264,7 +264,7 @@ and fast (ff, 3.6 V, best case), and typ is the tt figure.
    * - Supply current, flag low
      - 27 °C, tt, 3.3 V
      -
-     - 18.8
+     - 18.2
      -
      - nA
      - extracted [1]
@@ -423,11 +423,13 @@ Supply current
 --------------
 
 With the flag low, the block draws only leakage. At tt and 3.3 V it is
-6.3 nA at −40 °C, 18.8 nA at 27 °C, 622 nA at 125 °C and 1.27 µA at
-140 °C, and the search's standard cells draw most of it (5.7, 17.9, 581
-and 985 nA). The figures come from ``signoff sim signoff/gunlek.toml idd
---corner tt --at temp=-40,0,27,60,100,125,140`` (extracted core, the search
-as standard cells from its synthesised netlist before placement). The current of
+18.2 nA at 27 °C, 622 nA at 125 °C and 1.27 µA at 140 °C, and the
+search's standard cells draw most of it (17.9, 581 and 985 nA). The
+figures are settled operating points from ``signoff sim
+signoff/gunlek.toml idd --corner tt --at temp=27,60,100,125,140``
+(extracted core, the search as standard cells from its synthesised
+netlist before placement). Below about 15 °C the bench does not find the
+settled state at tt, so no figure is given there. The current of
 vdd includes the Schmitt trigger's two branches, which draw their current
 from the load voltage and so grow with the leakage, and the current of
 vdd_core includes the leakage of the search's 111 standard cells. At

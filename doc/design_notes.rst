@@ -381,56 +381,59 @@ Both belong to the supply-transient fix below.
 Supply current
 --------------
 
-The idd transient stopped with "timestep too small" at the blanking edge at
-−40 and 125 °C at tt with the combed units and the extracted core, with
-ngspice's own largest step and with 2 µs alike, and signoff voids a run
-after any ngspice error. It now runs over 10 ms with a largest step of
-100 ns from the start, and averages the last millisecond. In a test run of
-the transient alone at 125 °C, 250 ns stopped at the edge while 100 and
-500 ns passed, so the step was chosen small rather than lucky. At 125 °C
-the bench gives 40.6 nA at tt (``signoff sim signoff/gunlek.toml idd
---corner tt``, extracted core), against 19.8 nA with rectangular units: the
-combed units' shallower slope leaves them more current at 125 °C. The
-sweep from −40 to 140 °C that review R20 asked for is ``make idd-sweep``
-(``signoff sim signoff/gunlek.toml idd --corner tt --at
-temp=-40,0,27,60,100,125,140``, extracted core). Every point finished, once
-the gate deck's rail ramped over 100 µs (design failures below).
+The supply current with the flag low is that of the settled operating
+point, so the idd bench solves it rather than a transient. The earlier
+bench ran the analog top over 10 ms with a largest step of 100 ns, which
+took 26 minutes at 27 °C in the last CI run and still had not settled: the analog part
+read 1.35 nA at 5 ms and 0.88 nA at 10 ms, against 0.24 nA settled. At
+125 °C the two agree (40.64 nA either way). An operating point solved on
+its own at −40 °C settled with blank high and a supply current flowing
+back into the source, and at 140 °C with the flag high, since the Schmitt
+input then lies between the two thresholds. The bench therefore solves the
+operating point at 125 °C, where it settles with flag and blank low, and
+sweeps the temperature to the die's in steps of at most 5 °C, each point
+starting from the last. It fails if the flag or blank is high at the die
+temperature.
+
+Below about 15 °C at tt the sweep does not hold that state. In a run of the
+0 °C deck with 1 °C steps, points at 15 °C and from 4 °C down solved with
+blank at vdd and supply currents of up to 2 µA in either direction, each
+after gmin and source stepping, and the bench refused the run. The rows
+are at 27 and 125 °C, and ``make idd-sweep`` now runs from 27 to 140 °C.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature (°C)
-     - −40
-     - 0
      - 27
      - 60
      - 100
      - 125
      - 140
    * - idd_na (nA)
-     - 6.30
-     - 10.26
-     - 18.82
-     - 55.20
+     - 18.18
+     - 54.77
      - 241.4
-     - 621.6
+     - 621.5
      - 1266
    * - Gates (nA)
-     - 5.72
-     - 9.55
      - 17.93
      - 53.74
      - 235.6
      - 580.9
      - 985.0
    * - Analog (nA)
-     - 0.57
-     - 0.72
-     - 0.88
-     - 1.46
-     - 5.84
+     - 0.243
+     - 1.03
+     - 5.83
      - 40.6
-     - 281.4
+     - 281.3
+
+The figures come from ``make idd-sweep`` (``signoff sim
+signoff/gunlek.toml idd --corner tt --at temp=27,60,100,125,140``,
+extracted core). The transient bench of the previous version gave 6.30 nA
+at −40 °C and 10.26 nA at 0 °C, of which the gates drew 5.72 and 9.55 nA;
+its analog part had not settled there either.
 
 The analog current grows from 41 to 281 nA between 125 and 140 °C because
 the Schmitt input then lies above VTH−, where its two branches conduct
@@ -442,13 +445,11 @@ rtl/trim_sar.sv with Yosys onto sg13g2_stdcell (111 cells) and
 They run in a deck of their own, benches/idd_logic.cir, held as in
 operation (clock stopped, trim_en low, code_in 16, rst_n pulsed at power-up,
 every input through 10 kΩ), and benches/idd.py adds their current to the
-analog deck's. At the analog deck's 100 ns step the gates cost about four
-minutes per simulated millisecond, so one deck with both would add more
-than 40 minutes at each temperature. The gates add 580.9 nA at 125 °C and
+analog deck's. The gates add 580.9 nA at 125 °C and
 17.9 nA at 27 °C (``signoff sim signoff/gunlek.toml idd --corner tt --at
 temp=125`` and ``temp=27``, extracted core, gates from the synthesised
-netlist before placement), which puts idd_125 at 621.6 nA and idd_27 at
-18.8 nA, 1.2 nA inside its stretch goal. The clock tree and hold buffers
+netlist before placement), which puts idd_125 at 621.5 nA and idd_27 at
+18.2 nA, 1.8 nA inside its stretch goal. The clock tree and hold buffers
 of the routed search are not in that netlist.
 
 Trim logic
@@ -755,7 +756,9 @@ Operating point at 27 °C
    converge at 27 °C, and its transient fallback leaves the start-up block
    blanking and s 1.5 V low. The idd bench therefore starts from the
    power-up ramp and averages the current over the last millisecond of
-   10 ms (the 5 ms value is printed beside it).
+   10 ms. That transient had not settled at 27 °C either. The bench now
+   reaches 27 °C by a temperature sweep of operating points from 125 °C
+   (see Supply current).
 
 Schmitt trigger after power-up
    The comparator node was held only by leakage after power-up, and the

@@ -267,8 +267,12 @@ Review of the first circuit as built
      - The idd bench no longer runs a transient of the analog top. It
        solves the settled operating point, swept from 125 °C to the die
        temperature, and fails if the flag or blank is high there.
-     - ``idd_125`` and ``idd_27`` at tt, and ``make idd-sweep`` from −40
-       to 140 °C, recorded in the design notes ("Supply current").
+     - ``idd_125`` and ``idd_27`` at tt, and ``make idd-sweep`` from 27
+       to 140 °C, recorded in the design notes ("Supply current"). Listed
+       miss: at −40 and 0 °C the operating-point bench refuses the run,
+       because below about 15 °C the sweep solves with blank high. The
+       transient bench that it replaced gave 6.30 and 10.26 nA there, not
+       settled.
 
 
 Review of the changed start-up

@@ -127,7 +127,7 @@ Run the trim search at the typical corner and print the code and the trimmed tri
 
     make trim
 
-Run the tests (the lock, the measurement code, the model, the gate netlist converter, the flow script's report readers, the plot script, the layout rule script and the search's self-checking Icarus bench):
+Run the tests (the lock, the measurement code, the shared ngspice runner of the command benches, the model, the gate netlist converter, the flow script's report readers, the plot script, the layout rule script and the search's self-checking Icarus bench):
 
     make test
 
