@@ -452,6 +452,20 @@ netlist before placement), which puts idd_125 at 621.5 nA and idd_27 at
 18.2 nA, 1.8 nA inside its stretch goal. The clock tree and hold buffers
 of the routed search are not in that netlist.
 
+Run time of CI
+--------------
+
+A clean-clone CI run of c4737ac took 1,137 s, against 2,427 s for 06a0def:
+the rows 788 s instead of 1,646 s and the planted faults 212 s instead of
+638 s. Three changes made the difference, none of which moved a met row.
+The idd bench solves operating points instead of a 10 ms transient (26
+minutes at 27 °C before). The trim search is clocked from a digital source
+instead of a pulse source, which cut the search at tt from 62,192 to
+20,980 time points and the trim bench to about 3 minutes, and the planted
+code_in fault reruns it at every corner. The supply_fall and
+supply_step_hold decks use Gear's rule at a largest step of 1 µs. Each
+change and the settings that failed are in the design failures below.
+
 Trim logic
 ----------
 

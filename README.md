@@ -24,7 +24,7 @@ vdd ──┬──────────────────┬───�
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/gunlek.toml BENCH`, run for every bench at the three sign-off corners on this version. leak_dac and mirror are drawn and simulated as extracted ("extracted core"); the other blocks are schematics, and the search runs in d_cosim, or as standard cells in the idd bench. The search finds code 7 at tt, 6 at slow and 9 at fast. Rows marked pending are unmet, with the reason and the best figure in `signoff/pending`; a row with no figure in a column had a run at that corner that stopped or missed. The supply transients (a step of vdd with the flag high, slow power-up ramps) and power-up at code 0 are the open items, with three recorded attempts in doc/design_notes.rst. The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio) and `signoff run signoff/mirror.toml` (row gain), each with DRC, LVS and its row on the extracted netlist; leak_dac is 25,959 µm² (290.4 × 89.4 µm) and mirror 1,786 µm² (98.7 × 18.1 µm), CELL.area_um2 of those runs. CI runs the same benches through `signoff run`, with the planted faults.
+Every figure below comes from `signoff run signoff/gunlek.toml` in the clean-clone CI run of c4737ac, which took 19 minutes in all (the rows 788 s, the planted faults 212 s). leak_dac and mirror are drawn and simulated as extracted ("extracted core"); the other blocks are schematics, and the search runs in d_cosim, or as standard cells in the idd bench. The search finds code 7 at tt, 6 at slow and 9 at fast. Rows marked pending are unmet, with the reason and the best figure in `signoff/pending`; a row with no figure in a column had a run at that corner that stopped or missed, and where one of a row's runs stopped, the run records no figure for that row at all, so its figures are in its pending reason. The supply transients (a step of vdd with the flag high, slow power-up ramps) and power-up at code 0 are the open items, with three recorded attempts in doc/design_notes.rst. The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio) and `signoff run signoff/mirror.toml` (row gain), each with DRC, LVS and its row on the extracted netlist; leak_dac is 25,959 µm² (290.4 × 89.4 µm) and mirror 1,786 µm² (98.7 × 18.1 µm), CELL.area_um2 of those runs. CI runs the same benches through `signoff run`, with the planted faults.
 
 Rows of the specification:
 
@@ -38,8 +38,8 @@ Rows of the specification:
 | code31_trip | ≤ 140 degC | 132.1 | 131.1 | 135.1 | extracted core | met |
 | hysteresis | 8 to 16 degC | 14.03 (temp=150) | 13.72 (temp=150) | 13.99 (temp=150) | extracted core | met |
 | idd_125 | ≤ 2000 nA | 621.5 (temp=125) |  |  | extracted core | met |
-| idd_27 | ≤ 20 nA | 18.82 (temp=27) |  |  | extracted core | met (stretch) |
-| powerup_quiet | ≤ 0.3 V | 0.003477 (temp=-40), 0.00412 (temp=125) | 0.003349 (temp=-40), 0.003911 (temp=125) | 0.003679 (temp=-40), 0.004373 (temp=125) | extracted core | met |
+| idd_27 | ≤ 20 nA | 18.18 (temp=27) |  |  | extracted core | met (stretch) |
+| powerup_quiet | ≤ 0.3 V | 0.003478 (temp=-40), 0.004121 (temp=125) | 0.003349 (temp=-40), 0.003909 (temp=125) | 0.00368 (temp=-40), 0.004371 (temp=125) | extracted core | met |
 | powerup_trip | ≤ 200 us | 100.3 (temp=175) | 110.6 (temp=175) | 89.72 (temp=175) | extracted core | met |
 | model_agreement | -2 to 2 degC | 0.3041 | 0.3832 | -0.4629 | extracted core | met |
 | logic_bench | ≤ 0 | 0 |  |  | configured | met |
@@ -70,16 +70,16 @@ The project's own rows:
 | blanking_125 | ≥ 50 us | 81.05 (temp=125) | 93.14 (temp=125) | 66.24 (temp=125) | schematic | met |
 | blanking_175 | ≤ 120 us | 73.84 (temp=175) | 85.01 (temp=175) | 60.3 (temp=175) | schematic | met |
 | supply_step_quiet | ≤ 0.3 V | 1.479e-06 (step_v=0.3 temp=125), 1.733e-06 (step_v=0.3 temp=140), 1.444e-06 (step_v=0.6 temp=125), 1.678e-06 (step_v=0.6 temp=140) | 1.397e-06 (step_v=0.3 temp=125), 1.19e-06 (step_v=0.3 temp=140), 1.329e-06 (step_v=0.6 temp=125), 1.48e-06 (step_v=0.6 temp=140) | 1.439e-06 (step_v=0.3 temp=125), 2.008e-06 (step_v=0.3 temp=140), 1.979e-06 (step_v=0.6 temp=125), 2.134e-06 (step_v=0.6 temp=140) | extracted core | met |
-| supply_step_quiet_fall | ≤ 0.3 V | 1.68e-07 (temp=125), 3.846e-07 (temp=140) | 8.466e-08 (temp=125), 2.117e-07 (temp=140) | 4e-07 (temp=125), 8.193e-07 (temp=140) | extracted core | met |
-| supply_step_hold | ≥ 0 V | -1.65 (above_trip_c=5 step_v=0.3), -1.8 (above_trip_c=5 step_v=0.6), -1.5 (above_trip_c=5 step_v=-0.6) | -1.65 (above_trip_c=5 step_v=0.3), -1.8 (above_trip_c=5 step_v=0.6), -1.5 (above_trip_c=5 step_v=-0.6) |  | extracted core | pending: not met, three attempts recorded in doc/design_notes.rst: the landed start-up re-blanks on a rise and clears a high flag, and a -0.6 V fall starves the mirror; lowest flag less vdd/2 with the die 5 degC above the trip of code 7 is -1.65, -1.80 and -1.50 V at tt (+0.3, +0.6, -0.6 V), about the same at slow and fast, and the +0.3 V run at fast stops the solver; best figure attempt 3 at tt, at least +1.499 V on all three steps, which missed power-up rows and did not land; open item a precharge that ends on the mirror's current rather than a timer |
-| supply_step_hold_175 | ≥ 0 V | -1.789 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) |  |  | extracted core | pending: not met, same fix as supply_step_hold: at 175 degC the -0.6 V fall holds the flag (+1.50 V at every corner) but a rise re-blanks and clears it (-1.79 and -1.80 V at tt for +0.3 and +0.6 V), and the +0.3 V run stops the solver at slow and fast; attempt 3 held +0.6 and -0.6 V at tt (+1.4999 V) and stopped the solver on +0.3 V |
+| supply_step_quiet_fall | ≤ 0.3 V | 1.881e-07 (temp=125), 4.076e-07 (temp=140) | 1.071e-07 (temp=125), 2.358e-07 (temp=140) | 4.216e-07 (temp=125), 8.625e-07 (temp=140) | extracted core | met |
+| supply_step_hold | ≥ 0 V |  |  |  | none | pending: not met, three attempts recorded in doc/design_notes.rst: the landed start-up re-blanks on a rise and clears a high flag, and a -0.6 V fall starves the mirror; lowest flag less vdd/2 with the die 5 degC above the trip of code 7 is -1.65, -1.80 and -1.50 V at slow and fast (+0.3, +0.6, -0.6 V), -1.65 and -1.50 V at tt, where the +0.6 V run stops the solver at 154 us; best figure attempt 3 at tt, at least +1.499 V on all three steps, which missed power-up rows and did not land; open item a precharge that ends on the mirror's current rather than a timer |
+| supply_step_hold_175 | ≥ 0 V | -1.65 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | -1.65 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | -1.65 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | extracted core | pending: not met, same fix as supply_step_hold: at 175 degC the -0.6 V fall holds the flag (+1.50 V at every corner) but a rise re-blanks and clears it (-1.65 and -1.80 V for +0.3 and +0.6 V at every corner); attempt 3 held +0.6 and -0.6 V at tt (+1.4999 V) and stopped the solver on +0.3 V |
 | powerup_ramp_quiet | ≤ 0.3 V |  |  |  | none | pending: not met: a 1 ms ramp raises a false flag at 125 degC at tt (3.28 V, from 507 us), and the 1 ms ramps at -40 degC (tt, slow, fast), at 125 degC (slow) and the 1 us ramp at 125 degC (fast) stop the solver with timestep too small on vdd at a blanking edge; 1 us ramps elsewhere stay below 4.1 mV; part of the supply-transient fix, three attempts recorded in doc/design_notes.rst |
-| powerup_ramp_trip | ≤ 200 us | 95.66 (ramp=1u temp=175), 18.7 (ramp=1m temp=175) | 105.2 (ramp=1u temp=175), 0 (ramp=1m temp=175) |  | extracted core | pending: not met at fast: the 1 ms ramp at 175 degC stops the solver with timestep too small on vdd at 641 us; tt 95.7 and 18.7 us, slow 105.2 and 0 us, fast 93.9 us (1 us ramp); part of the supply-transient fix |
+| powerup_ramp_trip | ≤ 200 us |  |  |  | none | pending: not met at fast: the 1 ms ramp at 175 degC stops the solver with timestep too small on vdd at 641 us; tt 95.7 and 18.7 us, slow 105.2 and 0 us, fast 93.9 us (1 us ramp); part of the supply-transient fix |
 | powerup_trip_code0 | ≤ 200 us | 444.1 (code=0 temp=175 window=1m) | 464 (code=0 temp=175 window=1m) | 628 (code=0 temp=175 window=1m) | extracted core | pending: not met: the flag rises at 444, 464 and 628 us at tt, slow and fast (best figures of this version); code 0 trips at 172.1, 170.4 and 174.9 degC, so the die at 175 degC has 2.9, 4.6 and 0.1 degC of overdrive, and at fast no threshold detector answers 0.1 degC within 200 us; at tt and slow the precharge leaves s starved when blank ends, which attempt 2 of the supply-transient fix avoided (97.2 us at tt) but it did not land; three attempts in doc/design_notes.rst |
 | powerup_trip_code31 | ≤ 200 us | 85.62 (code=31 temp=175) | 96.74 (code=31 temp=175) | 72.99 (code=31 temp=175) | extracted core | met |
 | powerup_trip_code31_overdrive | ≤ 200 us | 148.5 (above_trip_c=25 code=31) | 160.5 (above_trip_c=25 code=31) | 121.4 (above_trip_c=25 code=31) | extracted core | met |
 
-Generated by tools/results_table.py from the values of `signoff sim signoff/gunlek.toml BENCH` for every bench at tt, slow and fast.
+Generated by tools/results_table.py from the values of `signoff run signoff/gunlek.toml in the clean-clone CI run of c4737ac`.
 
 ## Blocks
 
