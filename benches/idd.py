@@ -42,13 +42,9 @@ def main():
         print(f"idd: the search's gate netlist {os.path.relpath(GATES, ROOT)} is missing "
               "(make build/logic/trim_sar_gates.spice)", file=sys.stderr)
         return 1
-    try:
-        missing = spice.missing_extractions(os.environ["SIGNOFF_NETLIST"])
-    except OSError as error:
-        print(f"idd: cannot read the netlist: {error}", file=sys.stderr)
-        return 1
-    if missing:
-        print(f"idd: the extracted netlist of {', '.join(missing)} is missing; run make extract", file=sys.stderr)
+    problem = spice.core_problem("idd", os.environ["SIGNOFF_NETLIST"])
+    if problem:
+        print(problem, file=sys.stderr)
         return 1
 
     try:

@@ -24,16 +24,12 @@ xreplica copy_in replica_flag copy_blank 0 replica_vdd 0 schmitt
 creplica replica_flag 0 1p
 
 .control
-* The supply current with the flag low is that of the settled operating
-* point. A transient does not reach it: at 27 degC the sense node still
-* moved after 10 ms. At 125 degC the operating point settles with flag and
-* blank low, the state that power-up leaves. The sweep carries that state to
-* the die temperature in steps of at most 5 degC, each point starting from
-* the one before, because a cold operating point solved on its own can settle with
-* blank high. Steps of 1 degC gave 0.2428 nA at 27 degC and tt, steps of
-* 5 degC 0.2426 nA; below 0 degC each point needs gmin stepping, so fewer
-* points take less time. At 125 degC itself the sweep takes one step beyond, so that the
-* results stay vectors.
+* Settled operating point, swept from 125 degC
+* A transient had not settled at 27 degC after 10 ms. At 125 degC the
+* operating point settles with flag and blank low, as power-up leaves them,
+* and each point of the sweep starts from the last. A cold operating point
+* solved on its own can settle with blank high. At 125 degC itself the sweep
+* takes one step beyond, so that the results stay vectors.
 save flag vsupply#branch vcore#branch vreplica#branch xdut.out xdut.blank
 let stop = die
 let step = -1

@@ -59,3 +59,15 @@ def missing_extractions(netlist):
     with open(netlist) as handle:
         text = handle.read()
     return [cell for cell in DRAWN if not re.search(rf"^\* {cell}, extracted by .*\n(\*.*\n)*\.subckt {cell} ", text, re.M)]
+
+
+def core_problem(bench, netlist):
+    """Why the corner's netlist cannot serve a bench of the drawn core, or None."""
+    try:
+        missing = missing_extractions(netlist)
+    except OSError as error:
+        return f"{bench}: cannot read the netlist: {error}"
+    if missing:
+        return (f"{bench}: the extracted netlist of {', '.join(missing)} is missing from {netlist}; "
+                "run make extract, and keep the layout and extracted keys in signoff/gunlek.toml")
+    return None

@@ -32,11 +32,6 @@ def write_clock(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-# Print steps of the search transient. ngspice sometimes stops with
-# "timestep too small" where a zero-biased rhigh meets a logic edge, and
-# another print step moves its time points off that spot.
-PRINT_STEPS = ("200n", "150n", "250n")
-
 SWEEP_CONTROL = """
 .control
 set wr_singlescale
@@ -107,14 +102,9 @@ def main():
     if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
         print("trim: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)", file=sys.stderr)
         return 2
-    try:
-        missing = spice.missing_extractions(os.environ["SIGNOFF_NETLIST"])
-    except OSError as error:
-        print(f"trim: cannot read the netlist: {error}", file=sys.stderr)
-        return 1
-    if missing:
-        print(f"trim: the extracted netlist of {', '.join(missing)} is missing from {os.environ['SIGNOFF_NETLIST']}; "
-              "run make extract, and keep the layout and extracted keys in signoff/gunlek.toml", file=sys.stderr)
+    problem = spice.core_problem("trim", os.environ["SIGNOFF_NETLIST"])
+    if problem:
+        print(problem, file=sys.stderr)
         return 1
     # Refuse any other die temperature, since the search is defined at 150 degC and
     # a run without the rows' temperature (a mismatch run, say) gets the corner's own
@@ -133,15 +123,7 @@ def main():
             search = handle.read()
         search_deck = spice.deck("Gunlek trim search", search, top=True)
         write_clock(folder)
-        for step in PRINT_STEPS:
-            try:
-                text = search_deck.replace("tran 200n 17.5m 0 1u", f"tran {step} 17.5m 0 1u")
-                spice.run(folder, "search", text, "trim")
-                break
-            except measure.MeasureError as error:
-                if "Timestep too small" not in str(error) or step == PRINT_STEPS[-1]:
-                    raise
-                print(f"trim: the search stopped early with a {step} print step, rerunning with another", flush=True)
+        spice.run(folder, "search", search_deck, "trim")
         values = measure.read_values(os.path.join(folder, "search.log"))
         supply = measure.need(values, "vdd_v", "search.log")
         select = [measure.need(values, f"sel{bit}_v", "search.log") for bit in range(5)]

@@ -392,8 +392,9 @@ back into the source, and at 140 °C with the flag high, since the Schmitt
 input then lies between the two thresholds. The bench therefore solves the
 operating point at 125 °C, where it settles with flag and blank low, and
 sweeps the temperature to the die's in steps of at most 5 °C, each point
-starting from the last. It fails if the flag or blank is high at the die
-temperature.
+starting from the last. Steps of 1 °C gave 0.2428 nA for the analog part
+at 27 °C and tt, steps of 5 °C 0.2426 nA. It fails if the flag or blank is
+high at the die temperature.
 
 Below about 15 °C at tt the sweep does not hold that state. In a run of the
 0 °C deck with 1 °C steps, points at 15 °C and from 4 °C down solved with
@@ -805,8 +806,8 @@ Transients stalling at the blanking edge
    tt and -40 °C still stopped at the blanking edge whatever the tolerances,
    so every run uses the trapezoidal method. The search transient prints
    every 200 ns and, if ngspice still stops with "timestep too small", the
-   trim bench runs it again with a print step of 150 ns and then 250 ns and
-   says so in its log. The last stalls, on the supply node as blank fell,
+   trim bench ran it again with a print step of 150 ns and then 250 ns (no
+   longer, see "Trim search stopped on a 2 ns logic edge"). The last stalls, on the supply node as blank fell,
    went away once the benches gave vdd the host chip's rail decoupling
    (100 pF behind the 100 Ω source, 10 ns, far below the 10 µs ramps and
    steps).
@@ -1014,7 +1015,9 @@ Trim search stopped on a 2 ns logic edge
    before (``signoff sim signoff/gunlek.toml trim`` at tt, slow and fast:
    codes 7, 6 and 9, rising trips 151.41, 151.34 and 151.12 °C). The
    power-up benches, which share the bridge, gave the same figures as
-   before at every corner.
+   before at every corner. The trim bench no longer reruns a stopped search
+   with another print step, since with the digital clock each of 150, 200
+   and 250 ns stopped at the same edge.
 
 Integration of the supply-transient benches
    Each transient bench stops now and then on "timestep too small" with

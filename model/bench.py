@@ -342,13 +342,12 @@ def main(arguments):
         return 2
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
-        missing = spice.missing_extractions(os.environ["SIGNOFF_NETLIST"])
-    except (KeyError, ValueError, OSError) as error:
-        print(f"model: cannot read the corner's supply or netlist: {error}", file=sys.stderr)
+    except (KeyError, ValueError) as error:
+        print(f"model: cannot read the corner's supply: {error}", file=sys.stderr)
         return 1
-    if missing:
-        print(f"model: the extracted netlist of {', '.join(missing)} is missing from {os.environ['SIGNOFF_NETLIST']}; "
-              "run make extract", file=sys.stderr)
+    problem = spice.core_problem("model", os.environ["SIGNOFF_NETLIST"])
+    if problem:
+        print(problem, file=sys.stderr)
         return 1
 
     try:

@@ -101,6 +101,21 @@ class ExtractedCore(unittest.TestCase):
         path = self.netlist("* rload\n.subckt rload out vss\n.ends\n")
         self.assertEqual(spice.missing_extractions(path), ["leak_dac", "mirror"])
 
+    def test_problem_names_the_bench_and_cells(self):
+        path = self.netlist("* rload\n.subckt rload out vss\n.ends\n")
+        problem = spice.core_problem("trim", path)
+        self.assertTrue(problem.startswith(f"trim: the extracted netlist of leak_dac, mirror is missing from {path}"))
+        self.assertIn("run make extract", problem)
+
+    def test_no_problem_when_extracted(self):
+        path = self.netlist("* leak_dac, extracted by the project\n* leak_dac\n.subckt leak_dac s d\n.ends\n"
+                            "* mirror, extracted by Magic\n* mirror\n.subckt mirror vdd s\n.ends\n")
+        self.assertIsNone(spice.core_problem("idd", path))
+
+    def test_unreadable_netlist_is_a_problem(self):
+        problem = spice.core_problem("model", os.path.join(tempfile.gettempdir(), "no_such_netlist.spice"))
+        self.assertTrue(problem.startswith("model: cannot read the netlist:"))
+
     def test_missing_netlist_fails(self):
         with self.assertRaises(OSError):
             spice.missing_extractions(os.path.join(tempfile.gettempdir(), "no_such_netlist.spice"))

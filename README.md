@@ -147,7 +147,7 @@ Both commands build what they need into `build/` first. Other targets:
 | `make model-population` | The model's block runs over 100 mismatch samples at tt, then the trim residual of 10,000 dies at each corner (not run in CI) |
 | `make flow` | Runs the search through the kit's stock OpenROAD flow with `flow/run.py` into `build/flow/`, then prints the routing violations and the setup and hold slack at slow and fast (the flow bench) |
 | `make plot-runs` | The model and trim benches at tt, slow and fast into `build/plots/`, one run at a time (not run in CI) |
-| `make idd-sweep` | The idd bench at tt from -40 to 140 °C into `build/plots/idd.tt`, one point at a time (not run in CI) |
+| `make idd-sweep` | The idd bench at tt from 27 to 140 °C into `build/plots/idd.tt`, one point at a time (not run in CI) |
 | `make plots` | Draws the plots of `doc/` from the runs in `build/plots/` with `tools/plots.py`. `make plots PLOTS="flag_vs_temp trip_vs_code"` draws some of them |
 
 The mismatch samples draw the kit's mismatch of every MOS (threshold, mobility, width and length), of the resistors and of the MIM capacitors. The kit does not mismatch junction leakage, so the mismatch rows cover the mirror, the load and the Schmitt trigger, not the leakage units.
