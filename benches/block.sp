@@ -26,13 +26,17 @@ rb3 sb3 selb3 10k
 rb2 sb2 selb2 10k
 rb1 sb1 selb1 10k
 rb0 sb0 selb0 10k
-vpre pre_n vdd 0
+* bias settled, precharge and lift off
+vblank_n blank_n vdd 0
+vpre pre 0 0
+vpre_n pre_n vdd 0
 
 * sense chain, with ammeters between the blocks
 xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
 vis s dac_s 0
 vid d dac_d 0
-xmir vdd s d mir_out pre_n mirror
+xmir vdd 0 s d mir_out vb mirror
+xbias vb s blank_n pre pre_n okv vdd 0 bias
 vio mir_out out 0
 xload out 0 rload
 
@@ -79,6 +83,7 @@ let value = vio#branch / vis#branch
 echo "mirror_gain = $&value"
 echo "s_150_v = $&v(s)"
 echo "d_150_v = $&v(d)"
+echo "vb_150_v = $&v(vb)"
 
 * C and G of s from the probe admittance at 10 Hz
 ac lin 1 10 10

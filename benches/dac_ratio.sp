@@ -2,8 +2,8 @@ Gunlek leak_dac: current of the 16-unit group against the fixed base
 
 * The supply is held at the bias of s and d, not at the corner's vdd. The
 * switches' PMOS sit in wells on vdd, and at 3.3 V each of the five on s feeds
-* about 7 pA into it at 150 degC, so the base would read 1.8 units instead of 2.
-.param code=0 hold=2.4
+* leakage into it at 150 degC, which would read as less than two units.
+.param code=0 hold=1.75
 
 * code drive from vdd through 10 kohm, as a shifter output would
 .param b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}

@@ -52,6 +52,9 @@ end
 * ramp, then the window
 let stop_time = ramp_end + window_time
 set stop_time = "$&stop_time"
+* trtol=1 holds the truncation error seven times tighter than the default.
+* With the default, the end of the blanking stopped the solver at 125 degC.
+option trtol=1
 tran 100n $stop_time uic
 let last = length(time) - 1
 if time[last] lt $stop_time - 0.1u

@@ -10,6 +10,9 @@ rrst core_source rst_n 1k
 
 .control
 save flag alive core_source vdd
+* trtol=1 holds the truncation error seven times tighter than the default.
+* With the default, the end of the blanking stopped the solver at 125 degC.
+option trtol=1
 tran 100n 400u uic
 let last = length(time) - 1
 if v(core_source)[last] gt 0.5

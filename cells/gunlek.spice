@@ -9,10 +9,14 @@
 
 * sense chain
 xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss leak_dac
-xmirror vdd s d out pre_n mirror
+xmirror vdd vss s d out vb mirror
+xbias vb s blank_n pre pre_n okv vdd vss bias
 xload out vss rload
 xschmitt out flag blank reset vdd vss schmitt
-xstartup blank pre_n vdd vss startup
+xstartup blank blank_n pre pre_n edge_n okv vdd vss startup
+
+* code change watch, restarts the blanking
+xwatch sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 edge_n vdd vss code_watch
 
 * code shifters
 * They take the inverted code, so that their default state with vdd_core
@@ -31,8 +35,12 @@ xshift_flag flag flag_core vdd_core vss lvl_down
 
 * wire load estimates
 cw_out out vss 20f
+cw_vb vb vss 20f
 cw_blank blank vss 50f
-cw_pre pre_n vss 50f
+cw_blank_n blank_n vss 30f
+cw_pre pre vss 20f
+cw_pre_n pre_n vss 20f
+cw_edge edge_n vss 20f
 cw_reset reset vss 10f
 cw_flag flag vss 20f
 cw_sel4 sel4 vss 15f

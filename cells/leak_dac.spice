@@ -70,7 +70,7 @@ xd4 g4 selb4 sel4 d vdd vss leak_dac_switch
 * a lower activation energy than the area, which flattens the slope of
 * ln(I_u R_L) from 0.077 to 0.068 /K at 150 degC and widens the trim span. The
 * unit still leaks about 140 pA at 150 degC.
-xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=100p ad=100p ps=322u pd=322u
+xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=61.8p ad=61.8p ps=540u pd=540u
 .ends leak_dac_unit
 
 * one group switch

@@ -1,63 +1,60 @@
-* mirror: self-biased cascoded leakage mirror
+* mirror: cascoded leakage mirror with the array's cascodes
 
+* The units hang from two NMOS cascodes whose gates sit on vb, a bias held
+* against vss. s and d therefore stay at vb less one gate voltage whatever
+* vdd does, and a supply step moves no junction charge through the mirror.
+* Only the gate capacitance of the PMOS stacks, nearly all of it to vdd,
+* follows the supply.
+*
 * Every PMOS here sits in one n-well on vdd. The lower device of each stack
-* therefore sees body effect, and a stack drops about n(1 + n) V_T per e-fold
-* of current (k near 4.4 at 150 degC) instead of 2n V_T.
-.subckt mirror vdd s d out pre_n
+* therefore sees body effect.
+.subckt mirror vdd vss s d out vb
 
-* input stack, holds s
-xi vdd m1 s mirror_diode_stack
+* input stack, between vdd and the sense cascode
+xi vdd m1 in mirror_diode_stack
 
-* replica stack, holds d at the bias of s and is not mirrored
-* d carries 31 - code units against 2 + code on s, so the replica is 2.3 times
-* the input stack and matches the current density at code 8, next to the
-* trimmed codes 6 to 9
-xr vdd md d mirror_replica_stack
+* sense cascode, holds s
+* 4/4 keeps the drain's pull on s below 0.5 mV for a 0.3 V step of in
+xcs in vb s vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* precharge stack, an output stack 15 times the input stack that feeds s
-* itself, so it takes 15/16 of the start-up current. Its upper node is held
-* near vdd while the switches are off, which keeps the operating point
-* defined.
-* 7.5/2 gives 15 times the input W/L with a quarter of the gate load on s
-xp1 p1 m1 vdd vdd sg13_hv_pmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xp2 p2 s p1 vdd sg13_hv_pmos w=7.5u l=2u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-* two long switches in series keep the off leakage into s near 5 pA at 150 degC
-xp3 p3 pre_n p2 vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp4 s pre_n p3 vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dump cascode, holds d at the bias of s
+* d carries 31 - code units against 2 + code on s, so 9.2/4 matches the
+* current density at code 8, next to the trimmed codes
+xcd vdd vb d vss sg13_hv_nmos w=9.2u l=4u as=3.13p ad=3.13p ps=18.28u pd=18.28u
 
 * output stacks, 32 copies of the input stack
-xo0 vdd m1 s out mirror_out
-xo1 vdd m1 s out mirror_out
-xo2 vdd m1 s out mirror_out
-xo3 vdd m1 s out mirror_out
-xo4 vdd m1 s out mirror_out
-xo5 vdd m1 s out mirror_out
-xo6 vdd m1 s out mirror_out
-xo7 vdd m1 s out mirror_out
-xo8 vdd m1 s out mirror_out
-xo9 vdd m1 s out mirror_out
-xo10 vdd m1 s out mirror_out
-xo11 vdd m1 s out mirror_out
-xo12 vdd m1 s out mirror_out
-xo13 vdd m1 s out mirror_out
-xo14 vdd m1 s out mirror_out
-xo15 vdd m1 s out mirror_out
-xo16 vdd m1 s out mirror_out
-xo17 vdd m1 s out mirror_out
-xo18 vdd m1 s out mirror_out
-xo19 vdd m1 s out mirror_out
-xo20 vdd m1 s out mirror_out
-xo21 vdd m1 s out mirror_out
-xo22 vdd m1 s out mirror_out
-xo23 vdd m1 s out mirror_out
-xo24 vdd m1 s out mirror_out
-xo25 vdd m1 s out mirror_out
-xo26 vdd m1 s out mirror_out
-xo27 vdd m1 s out mirror_out
-xo28 vdd m1 s out mirror_out
-xo29 vdd m1 s out mirror_out
-xo30 vdd m1 s out mirror_out
-xo31 vdd m1 s out mirror_out
+xo0 vdd m1 in out mirror_out
+xo1 vdd m1 in out mirror_out
+xo2 vdd m1 in out mirror_out
+xo3 vdd m1 in out mirror_out
+xo4 vdd m1 in out mirror_out
+xo5 vdd m1 in out mirror_out
+xo6 vdd m1 in out mirror_out
+xo7 vdd m1 in out mirror_out
+xo8 vdd m1 in out mirror_out
+xo9 vdd m1 in out mirror_out
+xo10 vdd m1 in out mirror_out
+xo11 vdd m1 in out mirror_out
+xo12 vdd m1 in out mirror_out
+xo13 vdd m1 in out mirror_out
+xo14 vdd m1 in out mirror_out
+xo15 vdd m1 in out mirror_out
+xo16 vdd m1 in out mirror_out
+xo17 vdd m1 in out mirror_out
+xo18 vdd m1 in out mirror_out
+xo19 vdd m1 in out mirror_out
+xo20 vdd m1 in out mirror_out
+xo21 vdd m1 in out mirror_out
+xo22 vdd m1 in out mirror_out
+xo23 vdd m1 in out mirror_out
+xo24 vdd m1 in out mirror_out
+xo25 vdd m1 in out mirror_out
+xo26 vdd m1 in out mirror_out
+xo27 vdd m1 in out mirror_out
+xo28 vdd m1 in out mirror_out
+xo29 vdd m1 in out mirror_out
+xo30 vdd m1 in out mirror_out
+xo31 vdd m1 in out mirror_out
 .ends mirror
 
 * two diodes in series
@@ -66,13 +63,6 @@ xo31 vdd m1 s out mirror_out
 x1 m m vdd vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x2 n n m vdd sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends mirror_diode_stack
-
-* replica of the input stack for d
-.subckt mirror_replica_stack vdd m n
-* 2.3/4, the ratio of 23 units on d to 10 on s at code 8
-x1 m m vdd vdd sg13_hv_pmos w=2.3u l=4u as=0.78p ad=0.78p ps=5.28u pd=5.28u
-x2 n n m vdd sg13_hv_pmos w=2.3u l=4u as=0.78p ad=0.78p ps=5.28u pd=5.28u
-.ends mirror_replica_stack
 
 * one output stack
 .subckt mirror_out vdd m c out

@@ -64,11 +64,21 @@ XNNOR2 rstn trial_rst vss vss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=
 * 0.3/0.5 pull-up, far stronger than the leakage that holds cmp
 XPCMP cmp rstn vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* Power-up state
+* cmp and tripn follow a ramp of vdd through about 50 fF each, several times
+* their other load, so the trigger comes up low even where leakage is too
+* weak to set it and blank is short, as on a 1 ms ramp at -40 degC
+XCUP1 vdd cmp cap_cmim w=5.8u l=5.8u
+XCUP2 vdd tripn cap_cmim w=5.8u l=5.8u
+
 * wire load estimates
 cw_mir mir vss 5f
 cw_cmp cmp vss 5f
 cw_stk stk vss 5f
 cw_trip trip vss 5f
 cw_tripn tripn vss 5f
+cw_rstn rstn vss 2f
+cw_norm norm vss 1f
+cw_deg deg vss 2f
 
 .ends schmitt

@@ -90,13 +90,16 @@ CHAIN_DECK = """\
 .param code={start} vth=1.2
 vsup vdd 0 {{vdd}}
 {drive}
-vpre pre_n vdd 0
+vblank_n blank_n vdd 0
+vpre pre 0 0
+vpre_n pre_n vdd 0
 
 * DAC and mirror, with out held at VTH+ through an ammeter, as at a trip
 xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
 vis s dac_s 0
 vid d dac_d 0
-xmir vdd s d mir_out pre_n mirror
+xmir vdd 0 s d mir_out vb mirror
+xbias vb s blank_n pre pre_n okv vdd 0 bias
 vio mir_out held 0
 vheld held 0 {{vth}}
 
@@ -166,11 +169,14 @@ NOISE_DECK = """\
 .param code={code}
 vsup vdd 0 {{vdd}} ac 1
 {drive}
-vpre pre_n vdd 0
+vblank_n blank_n vdd 0
+vpre pre 0 0
+vpre_n pre_n vdd 0
 
 * sense chain into the Schmitt trigger, resets released through 10 kohm
 xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
-xmir vdd s d out pre_n mirror
+xmir vdd 0 s d out vb mirror
+xbias vb s blank_n pre pre_n okv vdd 0 bias
 xload out 0 rload
 rblank blank 0 10k
 rtrial trial 0 10k
