@@ -1,6 +1,8 @@
 Gunlek supply current with the flag low
 
-.include "$ROOT/cells/gunlek.spice"
+* analog top as written by idd.py into the run folder, with a 0 V ammeter
+* on the vdd and vdd_core pins of every block and a .save of each
+.include "idd_top.spice"
 
 * steady supplies; idd.py sets die_c to the die temperature
 vsupply vdd_source 0 dc {vdd}
@@ -13,16 +15,6 @@ vsupply vdd_source 0 dc {vdd}
 .param code=16
 .include "$ROOT/benches/code_drive.cir"
 
-* Schmitt replica at the input voltage of the detector's own, on a supply of
-* its own, because the top cell has no pin for the Schmitt branch alone
-bcopy copy_source 0 v = v(xdut.out)
-rcopy copy_source copy_in 1k
-vreplica vdd_source replica_feed 0
-rreplica replica_feed replica_vdd 100
-bblank copy_blank 0 v = v(xdut.blank)
-xreplica copy_in replica_flag copy_blank 0 replica_vdd 0 schmitt
-creplica replica_flag 0 1p
-
 .control
 * Settled operating point, swept from 125 degC
 * A transient had not settled at 27 degC after 10 ms. At 125 degC the
@@ -30,7 +22,7 @@ creplica replica_flag 0 1p
 * and each point of the sweep starts from the last. A cold operating point
 * solved on its own can settle with blank high. At 125 degC itself the sweep
 * takes one step beyond, so that the results stay vectors.
-save flag vsupply#branch vcore#branch vreplica#branch xdut.out xdut.blank
+save flag vsupply#branch vcore#branch xdut.out xdut.blank
 let stop = die
 let step = -1
 let index = 0
@@ -41,6 +33,12 @@ else
   let stop = 124
 end
 dc temp 125 $&stop $&step
+
+* Write the sweep for idd.py, which reads the total and the shares at the die
+* temperature once the checks below have passed
+set filetype=ascii
+write idd_sweep.raw
+
 if length(v(flag)) lt index + 1
   echo "ERROR: the temperature sweep stopped before the die temperature"
   quit 1
@@ -53,14 +51,5 @@ if v(xdut.blank)[index] gt 0.1
   echo "ERROR: blank is not low at the die temperature"
   quit 1
 end
-
-* the replica's current also flows in vsupply, and vcore feeds the level
-* shifters' core side
-let idd = -(vsupply#branch[index] + vreplica#branch[index] + vcore#branch[index]) * 1e9
-let schmitt = vreplica#branch[index] * 1e9
-let input = v(xdut.out)[index]
-echo "analog_na = $&idd"
-echo "schmitt_na = $&schmitt"
-echo "schmitt_input_v = $&input"
 .endc
 .end

@@ -1,10 +1,10 @@
-* trim search as the kit's gates on vdd_core, held as in operation: clock
-* stopped low, trim_en low, code_in 16 and the flag low, each through 10k.
-* rst_n is pulsed at power-up as the host does, so code_out is defined.
-.include "$ROOT/build/logic/trim_sar_gates.spice"
+* routed trim search as the kit's gates on vdd_core, held as in operation:
+* clock stopped low, trim_en low, code_in 16 and the flag low, each through
+* 10k. rst_n is pulsed at power-up as the host does, so code_out is defined.
+.include "$ROOT/build/logic/trim_sar_routed.spice"
 xsearch clk rst_n trim_en code_in0 code_in1 code_in2 code_in3 code_in4 flag_core
 + code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4
-+ trial_rst code_out0 code_out1 code_out2 code_out3 code_out4 done vdd_core 0 trim_sar_gates
++ trial_rst code_out0 code_out1 code_out2 code_out3 code_out4 done vdd_core 0 trim_sar_routed
 
 * core rail, ramped over 100 us, because a step from 0 V stops the solver at
 * the first point and a 10 us ramp stops it at 2 us at -40 and 0 degC
@@ -14,7 +14,9 @@ crail_core vdd_core 0 10p
 
 * tester and detector side
 vhigh high_source 0 pwl(0 0 100u {vdd_core})
-vreset reset_source 0 pwl(0 0 150u 0 151u {vdd_core})
+* rst_n rises in 10 ns, as a host's output does. A 1 us ramp into the routed
+* netlist's input buffer stopped the transient at 150.36 us (timestep too small).
+vreset reset_source 0 pwl(0 0 150u 0 150.01u {vdd_core})
 rreset reset_source rst_n 10k
 rclk clk 0 10k
 rtrim trim_en 0 10k

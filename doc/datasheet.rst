@@ -257,14 +257,14 @@ and fast (ff, 3.6 V, best case), and typ is the tt figure.
    * - Supply current, flag low
      - 125 °C, tt, 3.3 V
      -
-     - 622
+     - 765
      -
      - nA
      - extracted [1]
    * - Supply current, flag low
      - 27 °C, tt, 3.3 V
      -
-     - 18.2
+     - 22.3
      -
      - nA
      - extracted [1]
@@ -351,7 +351,7 @@ Sources:
 1. ``signoff sim signoff/gunlek.toml BENCH`` for every bench at tt, slow and
    fast, with leak_dac and mirror extracted and the other blocks as
    schematics; the trim figures come from the trim bench, the supply
-   current from the idd bench with the search as standard cells, and the
+   current from the idd bench with the routed search as standard cells, and the
    blanking times from the startup bench, which runs the start-up block
    alone.
 2. ``make model-population``: the model's population of 10,000 dies
@@ -423,18 +423,17 @@ Supply current
 --------------
 
 With the flag low, the block draws only leakage. At tt and 3.3 V it is
-18.2 nA at 27 °C, 622 nA at 125 °C and 1.27 µA at 140 °C, and the
-search's standard cells draw most of it (17.9, 581 and 985 nA). The
+22.3 nA at 27 °C, 765 nA at 125 °C and 1.51 µA at 140 °C, and the
+search's standard cells draw most of it (22.0, 725 and 1228 nA). The
 figures are settled operating points from ``signoff sim
 signoff/gunlek.toml idd --corner tt --at temp=27,60,100,125,140``
-(extracted core, the search as standard cells from its synthesised
-netlist before placement). Below about 15 °C the bench does not find the
-settled state at tt, so no figure is given there. The current of
-vdd includes the Schmitt trigger's two branches, which draw their current
-from the load voltage and so grow with the leakage, and the current of
-vdd_core includes the leakage of the search's 111 standard cells. At
-140 °C the flag is still low, but the Schmitt trigger's input lies above
-VTH− and its branches draw 233 nA.
+(extracted core, the search as the 144 cells of its routed netlist). Below
+about 15 °C the bench does not find the settled state at tt, so no figure
+is given there. The current of vdd includes the Schmitt trigger's two
+branches, which draw their current from the load voltage and so grow with
+the leakage. At 27 °C the mirror draws 0.23 of the 0.24 nA of the analog
+part. At 140 °C the flag is still low, but the Schmitt trigger's input
+lies above VTH− and its branches draw 233 nA.
 
 .. image:: idd_vs_temp.png
 

@@ -412,19 +412,19 @@ are at 27 and 125 °C, and ``make idd-sweep`` now runs from 27 to 140 °C.
      - 125
      - 140
    * - idd_na (nA)
-     - 18.18
-     - 54.77
-     - 241.4
-     - 621.5
-     - 1266
-   * - Gates (nA)
-     - 17.93
-     - 53.74
-     - 235.6
-     - 580.9
-     - 985.0
-   * - Analog (nA)
-     - 0.243
+     - 22.28
+     - 67.78
+     - 299.8
+     - 765.4
+     - 1509
+   * - Gates, logic_na (nA)
+     - 22.04
+     - 66.75
+     - 294.0
+     - 724.8
+     - 1228
+   * - Analog, analog_na (nA)
+     - 0.241
      - 1.03
      - 5.83
      - 40.6
@@ -432,26 +432,119 @@ are at 27 and 125 °C, and ``make idd-sweep`` now runs from 27 to 140 °C.
 
 The figures come from ``make idd-sweep`` (``signoff sim
 signoff/gunlek.toml idd --corner tt --at temp=27,60,100,125,140``,
-extracted core). The transient bench of the previous version gave 6.30 nA
-at −40 °C and 10.26 nA at 0 °C, of which the gates drew 5.72 and 9.55 nA;
-its analog part had not settled there either.
+extracted core, the search as its routed netlist). The transient bench of
+an earlier version gave 6.30 nA at −40 °C and 10.26 nA at 0 °C, of which
+the gates drew 5.72 and 9.55 nA; its analog part had not settled there
+either.
 
-The analog current grows from 41 to 281 nA between 125 and 140 °C because
-the Schmitt input then lies above VTH−, where its two branches conduct
-(233 nA at 140 °C).
+The search's gates are in idd_na as the routed netlist of the flow, 144
+cells. ``make`` converts the flow's 6_final.v with ``tools/gates_spice.py``
+and the kit's cell netlists. 6_final.v leaves out the cells that the flow
+counts as physical only, among them decaps, which leak, so the converter
+also reads 6_final.def. The 1,194 fill cells of this run have no devices
+and are left out, and the run places no decap or antenna cell. The gates
+run in a deck of their own, benches/idd_logic.cir, held as in operation
+(clock stopped, trim_en low, code_in 16, rst_n pulsed at power-up, every
+input through 10 kΩ), and benches/idd.py adds their current to the analog
+deck's. The 111 cells that Yosys synthesised before placement drew
+17.93 nA at 27 °C and 580.9 nA at 125 °C in the previous version of the
+bench. The routed netlist draws 22.04 and 724.8 nA, 23 and 25 % more,
+with its 33 buffers and 3 dummy loads. idd_125 is 765.4 nA, and idd_27 is
+22.28 nA, which misses the 20 nA stretch goal by 2.3 nA.
 
-The search's gates are in idd_na as kit cells. ``make`` synthesises
-rtl/trim_sar.sv with Yosys onto sg13g2_stdcell (111 cells) and
-``tools/gates_spice.py`` writes them as SPICE with the kit's cell netlists.
-They run in a deck of their own, benches/idd_logic.cir, held as in
-operation (clock stopped, trim_en low, code_in 16, rst_n pulsed at power-up,
-every input through 10 kΩ), and benches/idd.py adds their current to the
-analog deck's. The gates add 580.9 nA at 125 °C and
-17.9 nA at 27 °C (``signoff sim signoff/gunlek.toml idd --corner tt --at
-temp=125`` and ``temp=27``, extracted core, gates from the synthesised
-netlist before placement), which puts idd_125 at 621.5 nA and idd_27 at
-18.2 nA, 1.8 nA inside its stretch goal. The clock tree and hold buffers
-of the routed search are not in that netlist.
+The deck first pulsed rst_n with a 1 µs ramp. On the routed netlist the
+transient then stopped at 150.36 µs with "timestep too small", as rst_n
+passed 0.43 V at the new input buffer. With a largest step of 100 ns the
+same deck ran to the end, but the code_out flip-flops came out set after
+the reset and the held-state check refused the run. One flip-flop with
+the same input buffer and hold multiplexer, stepped at 1 ns and at
+100 ns, stayed reset. rst_n now rises in 10 ns, as a host's output does.
+The gates then draw 22.0412 nA at 27 °C with a largest step of 1 µs and
+of 100 ns, and with a 100 ns edge.
+
+Shares of the analog current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The idd bench splits analog_na by block. benches/idd.py reads the
+``gunlek`` subcircuit of cells/gunlek.spice and writes it into the run
+folder with a 0 V source in series with the vdd and the vdd_core pin of
+every instance, and a ``.save`` of each. The split therefore follows the
+top as it changes, and a new block gets its share without an edit to the
+bench. Before, a replica of the Schmitt trigger on a supply of its own
+stood in for its current. The analog deck writes the sweep as an ASCII raw
+file, and idd.py reads the total and every share at the die temperature
+from it. Every run must find the shares' sum within 0.05 pA of analog_na,
+or it fails. The rails' own rshunt (1e15 Ω on four nodes) carries 9 fA
+that is in analog_na but in no share, which every run prints as
+``share_residual_na = -0.000009``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (nA)
+     - 27 °C
+     - 125 °C
+     - 140 °C
+   * - share_mirror_na
+     - 0.230891
+     - 17.676089
+     - 44.097139
+   * - share_schmitt_na
+     - 0.001290
+     - 20.929674
+     - 232.937094
+   * - share_startup_na
+     - 0.000949
+     - 0.231187
+     - 0.505899
+   * - share_dac_na
+     - 0.000139
+     - 0.022551
+     - 0.069092
+   * - share_shift4_na
+     - 0.001103
+     - 0.242692
+     - 0.504873
+   * - share_shift3_na, share_shift2_na, share_shift1_na, share_shift0_na
+     - 0.001125 to 0.001128
+     - 0.249158 to 0.249163
+     - 0.520152 to 0.520160
+   * - share_shift_reset_na
+     - 0.001096
+     - 0.242686
+     - 0.504867
+   * - share_shift4_core_na, share_shift_reset_core_na
+     - 0.000031
+     - 0.012019
+     - 0.025407
+   * - share_shift3_core_na to share_shift0_core_na
+     - 0.000084
+     - 0.045520
+     - 0.098192
+   * - share_shift_flag_core_na
+     - 0.000169
+     - 0.090623
+     - 0.195870
+   * - analog_na
+     - 0.2406
+     - 40.6383
+     - 281.3390
+
+At 27 °C the mirror draws 96 % of the analog current. The analog current
+grows from 41 to 281 nA between 125 and 140 °C because the Schmitt input
+then lies above VTH−, where its two branches conduct (232.9 nA at
+140 °C). The shifters of bit 4 and of the trial reset draw less from
+both supplies than those of bits 3 to 0, because code 16 and the released
+reset hold their inputs low and the others' high.
+
+At 27 °C the analog part moves by about 2 pA (1 %) with the solver's path
+to the operating point. The deck of the previous version, with the Schmitt
+replica, gave 0.2426 nA, the same deck without the replica 0.2418 nA,
+with the ammeters 0.2406 nA, and without them but with vntol cut from 1 µV
+to 1 nV 0.2427 nA (runs by hand on the netlists of the 27 °C run). With
+vntol at 1 nV and the ammeters, and with reltol at 1e-5, the sweep ended
+with blank high and the deck refused it. At 125 °C the previous deck and
+this one agree (40.64 nA).
 
 Run time of CI
 --------------

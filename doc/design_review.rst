@@ -62,15 +62,15 @@ First review
      - The Schmitt trigger compares two currents that both come from its
        input, through a 0.3/10 input device, so it draws about 5 nA at
        125 °C with the flag low.
-     - ``idd`` prints ``schmitt_na`` beside ``idd_na``.
+     - ``idd`` prints ``share_schmitt_na`` beside ``idd_na``.
    * - R6
      - The idd bench measured vdd alone and the logic draws nothing in
        d_cosim.
      - Medium
      - ``idd_na`` is the current of vdd plus vdd_core, with the search as
-       111 standard cells held as in operation.
-     - ``idd_125`` and ``idd_27``. The search's gates, synthesised onto the
-       standard cells, run in the idd bench's own gate deck and their
+       the 144 standard cells of its routed netlist held as in operation.
+     - ``idd_125`` and ``idd_27``. The routed search's gates run in the
+       idd bench's own gate deck and their
        current is in ``idd_na`` (the bench prints ``analog_na`` beside it).
    * - R7
      - A DC sweep after the transient restarts the logic, so the sweeps

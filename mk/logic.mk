@@ -8,27 +8,30 @@ build/trim_sar_cosim.vvp: $(LOGIC_RTL)
 	@echo "building $@"
 	iverilog -g2012 -s trim_sar_cosim -o $@ $(LOGIC_RTL)
 
-# Synthesise the search onto the kit's cells for the idd bench
+# Convert the routed search to SPICE for the idd bench
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
-STDCELL_DONT_USE := -dont_use sg13g2_dfrbp_2 -dont_use sg13g2_sighold -dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1
-LOGIC_GATES := build/logic/trim_sar_gates.spice
+STDCELL_LEF := $(STDCELL)/lef/sg13g2_stdcell.lef
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/trim_sar/base
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
+FLOW_SOURCES := rtl/trim_sar.sv flow/run.py flow/config.mk flow/trim_sar.sdc flow/tracks.tcl flow/fastroute.tcl
+LOGIC_GATES := build/logic/trim_sar_routed.spice
 
-build/logic/trim_sar_gates.v: rtl/trim_sar.sv
+# The order of the ports that benches/idd_logic.cir connects
+LOGIC_PORTS := clk rst_n trim_en code_in0 code_in1 code_in2 code_in3 code_in4 flag \
+  code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 \
+  trial_rst code_out0 code_out1 code_out2 code_out3 code_out4 done
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	python3 flow/run.py
+
+# 6_final.v leaves out the cells that the flow counts as physical only (fill,
+# decap, antenna), so the DEF's placement is read as well
+$(LOGIC_GATES): $(FLOW_NETLIST) tools/gates_spice.py
 	@mkdir -p $(@D)
-	@echo "synthesising $@"
-	yosys -q -l build/logic/synth.log -p "read_liberty -lib $(STDCELL_LIB); \
-	  read_slang rtl/trim_sar.sv --top trim_sar; synth -top trim_sar -flatten; \
-	  dfflibmap -liberty $(STDCELL_LIB) $(STDCELL_DONT_USE); \
-	  abc -liberty $(STDCELL_LIB) $(STDCELL_DONT_USE); opt_clean -purge; \
-	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  splitnets -ports; insbuf -buf sg13g2_buf_1 A X; opt_clean -purge; check -assert; \
-	  stat -liberty $(STDCELL_LIB); write_verilog -noattr -noexpr -nohex -nodec $@"
-
-$(LOGIC_GATES): build/logic/trim_sar_gates.v tools/gates_spice.py
-	python3 tools/gates_spice.py $< $(STDCELL_SPICE) $@
+	python3 tools/gates_spice.py $< $(STDCELL_SPICE) $@ --def $(FLOW_RESULTS)/6_final.def \
+	  --lef $(STDCELL_LEF) --subckt trim_sar_routed --ports "$(LOGIC_PORTS)"
 
 # Run the Icarus self-test
 .PHONY: logic-test

@@ -23,6 +23,10 @@ python3 tests/test_model.py -v
 echo "== gate netlist"
 python3 tests/test_gates_spice.py -v
 
+# Run the idd bench's supply split and sweep reader tests
+echo "== idd split"
+python3 tests/test_idd.py -v
+
 # Run the flow script's report tests
 echo "== flow reports"
 python3 tests/test_flow.py -v

@@ -52,6 +52,47 @@ endmodule
 """
 
 
+PHYSICAL = """\
+.subckt sg13g2_fill_1 VDD VSS
+.ends
+.subckt sg13g2_fill_2 VDD VSS
+.ends
+.subckt sg13g2_decap_4 VDD VSS
+XN0 VSS VDD VSS VSS sg13_lv_nmos w=420.00n l=1.000u
+.ends
+.subckt sg13g2_antennanp A VDD VSS
+XD1 VSS A dantenna l=780n w=780n m=1
+.ends
+"""
+
+DEF = """\
+VERSION 5.8 ;
+DESIGN top ;
+COMPONENTS 7 ;
+    - FILLER_0_0 sg13g2_fill_2 + SOURCE DIST + PLACED ( 0 0 ) N ;
+    - FILLER_0_1 sg13g2_fill_2 + SOURCE DIST + PLACED ( 0 0 ) N ;
+    - FILLER_0_2 sg13g2_fill_1 + SOURCE DIST + PLACED ( 0 0 ) N ;
+    - _2_ sg13g2_nand2_1 + PLACED ( 0 0 ) N ;
+    - _3_ sg13g2_inv_1 + PLACED ( 0 0 ) N ;
+    - state\\[0\\]$_DFF_PN0_ sg13g2_dfrbpq_1 + PLACED ( 0 0 ) N ;
+    - decap_0 sg13g2_decap_4 + SOURCE DIST + PLACED ( 0 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+LEF = """\
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  PIN Y
+    DIRECTION OUTPUT ;
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+  END A
+END sg13g2_inv_1
+"""
+
+
 def convert(netlist=NETLIST, kit=KIT):
     return gates_spice.to_spice(netlist, kit, "top", "top_gates", "vdd_core", "vss", "top.v")
 
@@ -93,9 +134,37 @@ class Convert(unittest.TestCase):
         with self.assertRaises(gates_spice.NetlistError):
             convert(NETLIST.replace(".RESET_B(\\a[0] )", ".RESET_B(1'b1)"))
 
-    def test_whole_bus_port_fails(self):
+    def test_bus_port_is_expanded_in_declared_order(self):
+        netlist = (NETLIST.replace("module top(clk, \\a[0] , \\a[1] , y, q);", "module top(clk, a, y, q);")
+                   .replace("  input \\a[0] ;\n  input \\a[1] ;\n", "  input [1:0] a;\n")
+                   .replace("\\a[0] ", "a[0]").replace("\\a[1] ", "a[1]"))
+        spice = convert(netlist)
+        self.assertIn(".subckt top_gates clk a1 a0 y q vdd_core vss\n", spice)
+        self.assertIn("x_2_ _1_ a0 a1 vdd_core vss sg13g2_nand2_1\n", spice)
+
+    def test_port_order_is_applied(self):
+        spice = gates_spice.to_spice(NETLIST, KIT, "top", "top_gates", "vdd_core", "vss", "top.v",
+                                     port_order=["q", "y", "a1", "a0", "clk"])
+        self.assertIn(".subckt top_gates q y a1 a0 clk vdd_core vss\n", spice)
+
+    def test_port_order_with_a_wrong_port_fails(self):
         with self.assertRaises(gates_spice.NetlistError):
-            convert(NETLIST.replace("  input \\a[0] ;\n", "  input [1:0] a;\n"))
+            gates_spice.to_spice(NETLIST, KIT, "top", "top_gates", "vdd_core", "vss", "top.v",
+                                 port_order=["q", "y", "a1", "a0", "rst"])
+
+    def test_output_left_out_is_open_with_the_lef(self):
+        netlist = NETLIST.replace("    .A(_1_),\n    .Y(y)\n", "    .A(_1_)\n")
+        with self.assertRaises(gates_spice.NetlistError):
+            convert(netlist)
+        spice = gates_spice.to_spice(netlist, KIT, "top", "top_gates", "vdd_core", "vss", "top.v",
+                                     outputs=gates_spice.lef_outputs(LEF))
+        self.assertIn("x_3_ open__3__Y _1_ vdd_core vss sg13g2_inv_1\n", spice)
+
+    def test_input_left_out_fails_with_the_lef(self):
+        netlist = NETLIST.replace("    .A(_1_),\n    .Y(y)\n", "    .Y(y)\n")
+        with self.assertRaises(gates_spice.NetlistError):
+            gates_spice.to_spice(netlist, KIT, "top", "top_gates", "vdd_core", "vss", "top.v",
+                                 outputs=gates_spice.lef_outputs(LEF))
 
     def test_colliding_names_fail(self):
         netlist = NETLIST.replace("  wire _1_;\n", "  wire _1_;\n  wire a0;\n").replace(".A(_1_)", ".A(a0)")
@@ -105,6 +174,37 @@ class Convert(unittest.TestCase):
     def test_missing_module_fails(self):
         with self.assertRaises(gates_spice.NetlistError):
             gates_spice.to_spice(NETLIST, KIT, "other", "x", "vdd_core", "vss", "top.v")
+
+
+class Placement(unittest.TestCase):
+    def convert(self, placed):
+        return gates_spice.to_spice(NETLIST, KIT + PHYSICAL, "top", "top_gates", "vdd_core", "vss", "top.v",
+                                    def_text=placed)
+
+    def test_fill_is_left_out_and_decap_added(self):
+        spice = self.convert(DEF)
+        self.assertIn("* 4 cells; placed cells without devices left out: sg13g2_fill_1 1, sg13g2_fill_2 2\n", spice)
+        self.assertIn("xdecap_0 vdd_core vss sg13g2_decap_4\n", spice)
+        self.assertNotIn("xFILLER", spice)
+
+    def test_antenna_cell_fails(self):
+        placed = DEF.replace("COMPONENTS 7 ;", "COMPONENTS 8 ;").replace(
+            "END COMPONENTS", "    - ANTENNA_1 sg13g2_antennanp + PLACED ( 0 0 ) N ;\nEND COMPONENTS")
+        with self.assertRaises(gates_spice.NetlistError):
+            self.convert(placed)
+
+    def test_cell_not_placed_fails(self):
+        with self.assertRaises(gates_spice.NetlistError):
+            self.convert(DEF.replace("    - _3_ sg13g2_inv_1 + PLACED ( 0 0 ) N ;\n", "").replace(
+                "COMPONENTS 7 ;", "COMPONENTS 6 ;"))
+
+    def test_wrong_component_count_fails(self):
+        with self.assertRaises(gates_spice.NetlistError):
+            self.convert(DEF.replace("COMPONENTS 7 ;", "COMPONENTS 9 ;"))
+
+    def test_missing_components_fail(self):
+        with self.assertRaises(gates_spice.NetlistError):
+            self.convert("VERSION 5.8 ;\nEND DESIGN\n")
 
 
 if __name__ == "__main__":
