@@ -152,11 +152,12 @@ def trim(folder, log="run.log", sweep_log="sweep.log"):
     supply = need(values, "vdd_v", log)
     code_out = int(round(need(values, "code_out", log)))
     flag_at_done = need(values, "flag_at_done_v", log)
+    flag_exit = need(values, "flag_exit_v", log)
     select = [need(values, f"sel{bit}_v", log) for bit in range(5)]
 
     decoded = decode(select, supply)
     figures = {"code": code_out, "code_decoded": decoded, "code_error": decoded - code_out,
-               "flag_at_done_v": flag_at_done}
+               "flag_at_done_v": flag_at_done, "flag_exit_v": flag_exit}
     failures = []
     if decoded != code_out:
         failures.append(f"the DAC decodes code {decoded}, the search gave {code_out}")

@@ -57,6 +57,10 @@ let done_us = done_time * 1e6
 echo "done_us = $&done_us"
 echo "flag_at_done_v = $&flag_at_done"
 
+* flag once trim_en has fallen with code_out written back to code_in
+meas tran flag_exit max v(flag) from=17.421m to=17.5m
+echo "flag_exit_v = $&flag_exit"
+
 * code_out as stored by the tester
 let bits = vector(5)
 let bits[0] = v(code_out0)[last]

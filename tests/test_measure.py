@@ -165,11 +165,12 @@ class TrimBench(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def write_log(self, code, select, flag):
+    def write_log(self, code, select, flag, exit_flag=0.002):
         with open(os.path.join(self.folder, "run.log"), "w") as handle:
             handle.write("vdd_v = 3.3\n")
             handle.write(f"code_out = {code}\n")
             handle.write(f"flag_at_done_v = {flag}\n")
+            handle.write(f"flag_exit_v = {exit_flag}\n")
             for bit, voltage in enumerate(select):
                 handle.write(f"sel{bit}_v = {voltage}\n")
 
@@ -183,6 +184,7 @@ class TrimBench(unittest.TestCase):
         self.assertAlmostEqual(figures["trip_rise_next_c"], 149.895, places=6)
         self.assertAlmostEqual(figures["trip_fall_c"], 139.125, places=6)
         self.assertAlmostEqual(figures["hyst_c"], 12.07, places=6)
+        self.assertAlmostEqual(figures["flag_exit_v"], 0.002)
 
     def test_missing_fine_sweep_fails(self):
         self.write_log(9, [3.3, 0, 0, 3.3, 0], 0.0)
@@ -219,6 +221,14 @@ class TrimBench(unittest.TestCase):
         figures, failures = measure.trim(self.folder)
         self.assertAlmostEqual(figures["flag_at_done_v"], 3.2)
         self.assertEqual(len(failures), 1)
+
+    def test_missing_exit_flag_fails(self):
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write("vdd_v = 3.3\ncode_out = 9\nflag_at_done_v = 0\n")
+            for bit, voltage in enumerate([3.3, 0, 0, 3.3, 0]):
+                handle.write(f"sel{bit}_v = {voltage}\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.trim(self.folder)
 
     def test_missing_value_fails(self):
         with open(os.path.join(self.folder, "run.log"), "w") as handle:
