@@ -4,9 +4,9 @@
 * held on 2 pF to vss. A supply step reaches it only through a few
 * femtofarads, and its settled value follows vdd by about 40 mV over 3.0 to
 * 3.6 V, slowly. From vss it would take seconds to settle at 125 degC, so at
-* power-up pre drives vb to the level of a short stack, within 0.4 V of the
-* settled vb from 125 to 175 degC, and vb then creeps to it at the leakage
-* current over 2 pF.
+* power-up pre drives vb to the level of a short stack, at or above the
+* settled vb from 125 to 175 degC, and vb then creeps down to it at the
+* leakage current over 2 pF.
 *
 * While blank is high, a wide follower from vdd lifts s about 0.1 V above
 * the level that the sense cascode holds. The cascode is then off, and once
@@ -32,12 +32,13 @@ xcb2 vss vb vss vss sg13_hv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xcb3 vss vb vss vss sg13_hv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Precharge level
-* 0.3/10 feeds 1 to 3 uA while pre_n is low, into three 4/1 diodes whose
-* level lies within 0.4 V of the settled vb from 125 to 175 degC
+* 0.3/10 feeds 1 to 3 uA while pre_n is low, into three 1/1 diodes whose
+* level lies at the settled vb at 175 degC and above it when cooler, so that
+* vb then creeps down, which delays a flag rather than raising one
 xpq q pre_n vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xq1 q q q1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq2 q1 q1 q2 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq3 q2 q2 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xq1 q q q1 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq2 q1 q1 q2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq3 q2 q2 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Supply level
 * While pre is high, a second short stack gives r, which follows vdd until

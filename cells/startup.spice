@@ -20,7 +20,11 @@
 
 * Timing resistor
 * 2400 um of 0.5 um rhigh, about 7.8 Mohm at 27 degC, sets T_b with the capacitor
-XRTIM rc vss vss rhigh w=0.5u l=2400u
+XRTIM rc rb vss rhigh w=0.5u l=2400u
+* The switch opens the resistor while okv is low, so on a slow ramp rc follows
+* vdd through the capacitor and the timing starts only once vdd is in range.
+* 1/0.5 has far less resistance than the rhigh.
+XNRT rb okv vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Timing capacitor
 * Four PMOS gates of 70 x 10 um make about 12 pF once inverted, 3 times denser than MIM.
@@ -72,11 +76,6 @@ XNFULL full_n rc vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u p
 * 0.5/2 lifts the 12 pF of rc to vdd within about 2 us
 XMSET rc hold_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Supply level hold
-* Holds rc at vdd while okv is low, so a slow ramp keeps the blanking until
-* vdd has reached the bias cell's level
-XHOLD rc okv vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * Power-up mark
 * 100 fF from vdd carries pw up with a ramp, 1.6 nA on a 1 ms ramp against
 * the off current of the 0.3/4 clear. The clear holds pw at vss whenever the
@@ -102,6 +101,7 @@ cw_ptap ptap vss 20f
 cw_ntap ntap vss 20f
 cw_pm pm vss 2f
 cw_full full_n vss 2f
+cw_rb rb vss 2f
 
 .ends startup
 
