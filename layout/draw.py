@@ -1,4 +1,4 @@
-# Layouts of leak_dac and mirror
+# Layouts of leak_dac, mirror and bias
 
 import atexit
 import os
@@ -133,12 +133,11 @@ class Kit:
 
 UNIT_WIDTH = 10.0
 SPINE = 1.0
-TOOTH_WIDTH = 0.6
+TOOTH_WIDTH = 0.2
 TOOTH_SPACE = 0.34
 
-# Make the first, middle and last teeth 5 nm longer than the rest. The eleven then add
-# up to exactly 150 um on the 5 nm grid, and each side to 100 um2 and 322 um of edge.
-TEETH = [13.64 if n in (0, 5, 10) else 13.635 for n in range(11)]
+# Nineteen teeth give each side 61.8 um2 and 540 um of edge, the gate edge included
+TEETH = [13.64] * 19
 
 DIFFUSION = SPINE + max(TEETH)
 GATE = 0.5
@@ -345,9 +344,15 @@ CASCODE = 2.0
 STACK_COLUMNS = 13
 STACK_ROWS = 3
 INPUT = (1, 6)
-SIDE_X = 76.0
-RIGHT_TRUNKS = {"m1": 73.0, "s": 74.0}
+RIGHT_TRUNKS = {"m1": 73.0, "in": 74.0}
 LEFT_TRUNKS = {"out": -2.2, "vdd": -1.2}
+WELL_END = 75.0
+
+# Sense and dump cascodes in the substrate right of the well
+CASCODE_Y = 1.0
+DUMP_X = 78.5
+SENSE_X = 85.0
+TIE_X = 77.0
 
 
 def pins(length):
@@ -371,14 +376,13 @@ def gate_contact(sheet, x, y, width, length, above):
 
 def mirror(layout, kit):
     top = Sheet(layout, "mirror")
-    unit, replica, precharge = kit.device("pmosHV", 1, 4), kit.device("pmosHV", 2.3, 4), kit.device("pmosHV", 7.5, 2)
+    unit = kit.device("pmosHV", 1, 4)
     left, right, gate = pins(4)
-    right_edge = (STACK_COLUMNS - 1) * STACK_PITCH_X + 4.68
 
     # Place the stacks: input at the centre, 32 outputs around it, a dummy at each end of a row
     for row in range(STACK_ROWS):
         y = row * STACK_PITCH_Y
-        top.rect("psd", -0.18, y - 0.4, right_edge + 0.18, y + CASCODE + 1.4)
+        top.rect("psd", -0.18, y - 0.4, (STACK_COLUMNS - 1) * STACK_PITCH_X + 4.86, y + CASCODE + 1.4)
         for column in range(STACK_COLUMNS):
             x = column * STACK_PITCH_X
             top.place(unit, x, y)
@@ -407,16 +411,16 @@ def mirror(layout, kit):
             else:
                 top.via1(x + left, y + CASCODE + 0.5)
 
-        # Join the gates of each row: m1 below, s above
+        # Join the gates of each row: m1 below, in above
         start, last = STACK_PITCH_X + gate, (STACK_COLUMNS - 2) * STACK_PITCH_X + gate
         top.rect("metal1", start - 0.13, y - 0.65, last + 0.13, y - 0.39)
         top.rect("metal1", start - 0.13, y + CASCODE + 1.39, last + 0.13, y + CASCODE + 1.65)
         top.via1(last, y - 0.52)
         top.via1(last, y + CASCODE + 1.52)
         top.hline("metal2", last, RIGHT_TRUNKS["m1"], y - 0.52)
-        top.hline("metal2", last, RIGHT_TRUNKS["s"], y + CASCODE + 1.52)
+        top.hline("metal2", last, RIGHT_TRUNKS["in"], y + CASCODE + 1.52)
         top.via2(RIGHT_TRUNKS["m1"], y - 0.52)
-        top.via2(RIGHT_TRUNKS["s"], y + CASCODE + 1.52)
+        top.via2(RIGHT_TRUNKS["in"], y + CASCODE + 1.52)
 
         # Run vdd under the sources and out over the cascode drains
         top.hline("metal2", LEFT_TRUNKS["vdd"], (STACK_COLUMNS - 1) * STACK_PITCH_X + left, y + 0.5)
@@ -424,76 +428,258 @@ def mirror(layout, kit):
         top.via2(LEFT_TRUNKS["vdd"], y + 0.5)
         top.via2(LEFT_TRUNKS["out"], y + CASCODE + 0.5)
 
-    # Replica stack for d, beside the outputs
-    x, y = SIDE_X, 0
-    top.place(replica, x, y)
-    top.place(replica, x, y + 3.3)
-    top.rect("psd", x - 0.18, y - 0.4, x + 4.86, y + 6.0)
-    pad = gate_contact(top, x, y, 2.3, 4, above=False)
-    top.rect("metal1", pad[0] - 0.13, y - 0.65, x + right + 0.13, y - 0.39)
-    top.rect("metal1", x + right - 0.13, y - 0.65, x + right + 0.13, y + 5.6)
-    pad = gate_contact(top, x, y + 3.3, 2.3, 4, above=True)
-    top.rect("metal1", x + left - 0.13, pad[1] - 0.13, pad[0] + 0.13, pad[1] + 0.13)
-    top.rect("metal1", x + left - 0.13, y + 3.3, x + left + 0.13, pad[1] + 0.13)
-    top.rect("metal1", x + left - 0.13, -1.55, x + left + 0.13, y + 2.3)
-    top.label("metal1", "d", x + left, y + 4.5)
-
-    # Precharge stack: xp1 on m1 and xp2 on s, 7.5/2 each, then xp3 and xp4 on pre_n
-    # Their gates join the m1 line of the bottom row and the s line of the middle one.
-    xp1, xp2, switches = SIDE_X + 6.0, SIDE_X + 9.6, SIDE_X + 13.3
-    m1_line, s_lines = -0.52, [row * STACK_PITCH_Y + CASCODE + 1.52 for row in range(STACK_ROWS)]
-    top.place(precharge, xp1, 0)
-    top.place(precharge, xp2, 0)
-
-    # Source of xp1 to the well tie, its gate to m1, its drain to xp2 (p1)
-    top.rect("metal1", xp1 + 0.02, -1.55, xp1 + 0.28, 7.5)
-    pad = gate_contact(top, xp1, 0, 7.5, 2, above=False)
-    top.via1(*pad)
-    top.hline("metal2", RIGHT_TRUNKS["m1"], pad[0], m1_line)
-    top.rect("metal1", xp1 + pins(2)[1] - 0.13, 3.5, xp2 + 0.28, 3.76)
-
-    # Gate of xp2 up to the s line
-    centre = xp2 + pins(2)[2]
-    top.rect("poly", centre - 0.25, 7.6, centre + 0.25, s_lines[1] + 0.23)
-    top.contact(centre, s_lines[1])
-    top.via1(centre, s_lines[1])
-    top.hline("metal2", RIGHT_TRUNKS["s"], centre, s_lines[1])
-
-    # Switches xp3 (p2 to p3) and xp4 (p3 to s) one above the other, gates joined in poly
-    top.place(unit, switches, 0)
-    top.place(unit, switches, 2.6)
-    top.rect("psd", switches - 0.18, -0.4, switches + 4.86, 4.0)
-    top.rect("metal1", xp2 + pins(2)[1] - 0.13, 0.37, switches + left + 0.13, 0.63)
-    top.rect("metal1", switches + right - 0.13, 0, switches + right + 0.13, 3.6)
-    top.via1(switches + left, s_lines[0])
-    top.hline("metal2", RIGHT_TRUNKS["s"], switches + left, s_lines[0])
-    centre = switches + gate
-    top.rect("poly", centre - 0.25, 1.1, centre + 0.25, 2.5)
-    top.contact(centre, 1.8)
-    top.via1(centre, 1.8)
-    top.hline("metal2", centre, switches + 6.0, 1.8)
-    top.label("metal2", "pre_n", switches + 6.0, 1.8)
-
-    # The well above the switches is kept clear for one more device on s, which
-    # can tap the s line that feeds xp4 or the s trunk.
-
     # Draw the trunks
     top.vline("metal3", RIGHT_TRUNKS["m1"], -0.52, (STACK_ROWS - 1) * STACK_PITCH_Y - 0.52)
-    top.vline("metal3", RIGHT_TRUNKS["s"], CASCODE + 1.52, (STACK_ROWS - 1) * STACK_PITCH_Y + CASCODE + 1.52)
+    top.vline("metal3", RIGHT_TRUNKS["in"], CASCODE + 1.52, (STACK_ROWS - 1) * STACK_PITCH_Y + CASCODE + 1.52)
     top.vline("metal3", LEFT_TRUNKS["out"], CASCODE + 0.5, (STACK_ROWS - 1) * STACK_PITCH_Y + CASCODE + 0.5)
     top.vline("metal3", LEFT_TRUNKS["vdd"], -1.55, STACK_ROWS * STACK_PITCH_Y - 0.35)
-    for net in ("s", "out", "vdd"):
-        top.label("metal3", net, (RIGHT_TRUNKS | LEFT_TRUNKS)[net], STACK_PITCH_Y + 2.5)
+    for net in ("out", "vdd"):
+        top.label("metal3", net, LEFT_TRUNKS[net], STACK_PITCH_Y + 2.5)
 
-    # Tie the well to vdd below and above everything, and join the ties to the vdd trunk
-    end = switches + 6.3
-    for y in (-1.8, STACK_ROWS * STACK_PITCH_Y - 0.6):
-        top.ntap_stripe(-0.6, y, end, y + 0.5)
+    # Tie the well to vdd below and above the stacks, and join the ties to the vdd trunk
+    well_top = STACK_ROWS * STACK_PITCH_Y - 0.6
+    for y in (-1.8, well_top):
+        top.ntap_stripe(-0.6, y, WELL_END, y + 0.5)
         top.via1(LEFT_TRUNKS["vdd"] + 0.6, y + 0.25)
         top.hline("metal2", LEFT_TRUNKS["vdd"], LEFT_TRUNKS["vdd"] + 0.6, y + 0.25)
         top.via2(LEFT_TRUNKS["vdd"], y + 0.25)
-    top.rect("nwell", -1.3, -2.5, end + 0.7, STACK_ROWS * STACK_PITCH_Y + 0.6)
-    top.rect("thick_oxide", -1.3, -2.5, end + 0.7, STACK_ROWS * STACK_PITCH_Y + 0.6)
+    top.rect("nwell", -1.3, -2.5, WELL_END + 0.7, STACK_ROWS * STACK_PITCH_Y + 0.6)
+
+    # Place the cascodes, dump (9.2/4) then sense (4/4), gates joined on vb below them
+    dump, sense = kit.device("nmosHV", 9.2, 4), kit.device("nmosHV", 4, 4)
+    top.place(dump, DUMP_X, CASCODE_Y)
+    top.place(sense, SENSE_X, CASCODE_Y)
+    first = gate_contact(top, DUMP_X, CASCODE_Y, 9.2, 4, above=False)
+    last = gate_contact(top, SENSE_X, CASCODE_Y, 4, 4, above=False)
+    top.rect("metal1", first[0] - 0.13, first[1] - 0.13, last[0] + 0.13, last[1] + 0.13)
+    top.label("metal1", "vb", (first[0] + last[0]) / 2, first[1])
+
+    # Take the dump drain up to the upper well tie, and the sources up to their labels
+    top.vline("metal1", DUMP_X + left, CASCODE_Y, well_top + 0.25, width=0.26)
+    top.hline("metal1", WELL_END, DUMP_X + left, well_top + 0.25)
+    top.vline("metal1", DUMP_X + right, CASCODE_Y, CASCODE_Y + 10.5, width=0.26)
+    top.label("metal1", "d", DUMP_X + right, CASCODE_Y + 10.0)
+    top.vline("metal1", SENSE_X + right, CASCODE_Y, CASCODE_Y + 6.0, width=0.26)
+    top.label("metal1", "s", SENSE_X + right, CASCODE_Y + 5.5)
+
+    # Feed the sense drain from the in trunk
+    level = CASCODE + 1.52
+    top.hline("metal2", RIGHT_TRUNKS["in"], SENSE_X + left, level)
+    top.via1(SENSE_X + left, level)
+
+    # Tie the substrate left of and below the cascodes
+    tie_right = SENSE_X + 4.68 + 1.0
+    top.ptap(TIE_X, -1.8, tie_right, -1.3)
+    top.ptap(TIE_X, -1.3, TIE_X + 0.5, 11.5)
+    top.hline("metal1", TIE_X + 0.25, tie_right - 0.25, -1.55)
+    top.vline("metal1", TIE_X + 0.25, -1.55, 11.25)
+    top.label("metal1", "vss", TIE_X + 0.25, 5.0)
+
+    top.rect("thick_oxide", -1.3, -2.5, tie_right + 0.7, STACK_ROWS * STACK_PITCH_Y + 0.6)
+    return top.cell
+
+
+# Bias
+
+# vb runs on Metal1 along the top of the hold capacitor and enters the PMOS well only at
+# its corner, where the leakage source's drain and the precharge switch sit. vdd is
+# wired along the lower edge and the far side of the well, so that a supply step
+# couples into vb through the devices alone.
+HOLD_PITCH = 9.3
+STACK_X = 29.0
+STACK_PITCH = 4.4
+VB_LINE = 20.52
+TOP_ROW = 21.6
+FOLLOWER_X = 41.0
+SOURCE_X = 46.0
+WELL_X = (45.2, 60.4)
+PMOS_X = 49.0
+LOWER_ROW = -4.0
+TIE_LINES = {"bottom": -1.75, "top": 24.45, "lower": -9.25, "left": -1.25}
+PRE_X = -2.7
+
+
+def terminals(x, length):
+    """x of the left terminal, gate centre and right terminal of a PCell MOS placed at x."""
+    left, right, gate = pins(length)
+    return x + left, x + gate, x + right
+
+
+def diode_strap(sheet, x, y, width, length, drain):
+    """Contact the gate above the PCell MOS at (x, y) and join it to the drain on the given side."""
+    centre, level = gate_contact(sheet, x, y, width, length, above=True)
+    side = terminals(x, length)[0 if drain == "left" else 2]
+    sheet.rect("metal1", min(centre, side) - 0.13, level - 0.13, max(centre, side) + 0.13, level + 0.13)
+    sheet.rect("metal1", side - 0.13, y + width, side + 0.13, level)
+
+
+def bias(layout, kit):
+    top = Sheet(layout, "bias")
+
+    # Place the hold capacitor
+    hold = kit.device("nmosHV", 20, 8)
+    for n in range(3):
+        x = n * HOLD_PITCH
+        top.place(hold, x, 0)
+        gate_contact(top, x, 0, 20, 8, above=True)
+        for pin in terminals(x, 8)[0::2]:
+            top.vline("metal1", pin, TIE_LINES["bottom"], 0, width=0.26)
+
+    # Stack the bias diodes, xa1 on top
+    diode = kit.device("nmosHV", 3, 10)
+    left, _, right = terminals(STACK_X, 10)
+    levels = [VB_LINE - 3.52 - n * STACK_PITCH for n in range(5)]
+    for n, y in enumerate(levels):
+        top.place(diode, STACK_X, y)
+        diode_strap(top, STACK_X, y, 3, 10, "left" if n % 2 == 0 else "right")
+
+    # Join each source to the next drain down, the last to the tie
+    top.vline("metal1", right, levels[1], levels[0] + 3, width=0.26)
+    top.vline("metal1", left, levels[2], levels[1] + 3, width=0.26)
+    top.vline("metal1", right, levels[3], levels[2] + 3, width=0.26)
+    top.vline("metal1", left, levels[4], levels[3] + 3, width=0.26)
+    top.vline("metal1", right, TIE_LINES["bottom"], levels[4], width=0.26)
+
+    # Place the lift follower
+    follower = kit.device("nmosHV", 10, 1)
+    follower_y = VB_LINE - 0.52 - 10
+    top.place(follower, FOLLOWER_X, follower_y)
+    gate_contact(top, FOLLOWER_X, follower_y, 10, 1, above=True)
+    s_pin, _, l2_pin = terminals(FOLLOWER_X, 1)
+    top.vline("metal1", s_pin, follower_y, follower_y + 10, width=0.26)
+    top.label("metal1", "s", s_pin, follower_y + 5)
+
+    # Place the leakage source
+    source = kit.device("pmosHV", 20, 0.5)
+    top.place(source, SOURCE_X, 0)
+    vb_pin, _, vdd_pin = terminals(SOURCE_X, 0.5)
+    pad = gate_contact(top, SOURCE_X, 0, 20, 0.5, above=False)
+    top.rect("metal1", pad[0] - 0.13, pad[1] - 0.13, vdd_pin + 0.13, pad[1] + 0.13)
+    top.vline("metal1", vdd_pin, TIE_LINES["bottom"], 0, width=0.26)
+
+    # Join vb
+    top.rect("metal1", terminals(0, 8)[1] - 0.13, VB_LINE - 0.13, vb_pin + 0.13, VB_LINE + 0.13)
+    top.rect("metal1", left - 0.13, levels[0] + 3, left + 0.13, VB_LINE)
+    top.rect("metal1", vb_pin - 0.13, 20, vb_pin + 0.13, TOP_ROW)
+    top.label("metal1", "vb", 15.0, VB_LINE)
+
+    # Place the precharge switch above the vb line
+    switch_n, switch_p = kit.device("nmosHV", 0.5, 0.5), kit.device("pmosHV", 0.5, 0.5)
+    top.place(switch_n, FOLLOWER_X, TOP_ROW)
+    top.place(switch_p, SOURCE_X, TOP_ROW)
+    q_pin, _, vb_switch = terminals(FOLLOWER_X, 0.5)
+    top.rect("metal1", vb_switch - 0.13, VB_LINE, vb_switch + 0.13, TOP_ROW)
+    pre_pad = gate_contact(top, FOLLOWER_X, TOP_ROW, 0.5, 0.5, above=True)
+    pre_n_pad = gate_contact(top, SOURCE_X, TOP_ROW, 0.5, 0.5, above=True)
+    q_level = TOP_ROW + 0.25
+    top.via1(q_pin, q_level)
+    top.via1(terminals(SOURCE_X, 0.5)[2], q_level)
+
+    # Chain the precharge diodes
+    q_diode = kit.device("nmosHV", 1, 1)
+    previous = q_pin
+    for x in (38.0, 35.6, 33.2):
+        top.place(q_diode, x, TOP_ROW)
+        diode_strap(top, x, TOP_ROW, 1, 1, "right")
+        top.hline("metal1", terminals(x, 1)[2], previous, TOP_ROW + 0.5)
+        previous = terminals(x, 1)[0]
+    top.vline("metal1", previous, TOP_ROW + 1, TIE_LINES["top"], width=0.26)
+
+    # Place the other PMOS on one vdd line
+    feed, ok, lift = kit.device("pmosHV", 0.3, 10), kit.device("pmosHV", 2, 0.5), kit.device("pmosHV", 0.5, 1)
+    feed_y = {"q": 19.0, "r": 16.5}
+    ok_y, lift_y = 12.5, 10.0
+    for y in feed_y.values():
+        top.place(feed, PMOS_X, y)
+    top.place(ok, PMOS_X, ok_y)
+    top.place(lift, PMOS_X, lift_y)
+    top.place(lift, PMOS_X + 2.5, lift_y)
+    vdd_line, feed_gate, feed_drain = terminals(PMOS_X, 10)
+    top.vline("metal1", vdd_line, TIE_LINES["bottom"], feed_y["q"] + 0.3, width=0.2)
+
+    # Wire pre_n
+    for y in feed_y.values():
+        gate_contact(top, PMOS_X, y, 0.3, 10, above=True)
+    top.rect("metal1", pre_n_pad[0] - 0.13, pre_n_pad[1] - 0.13, feed_gate + 0.13, pre_n_pad[1] + 0.13)
+    top.vline("metal1", feed_gate, feed_y["r"] + 0.82, pre_n_pad[1], width=0.26)
+    top.label("metal1", "pre_n", 51.0, pre_n_pad[1])
+
+    # Wire q
+    top.via1(feed_drain, feed_y["q"] + 0.15)
+    top.vline("metal2", feed_drain, feed_y["q"] + 0.15, q_level)
+    top.hline("metal2", q_pin, feed_drain, q_level)
+
+    # Wire r to the diodes below the well
+    r_x = 60.5
+    _, ok_gate, okv_pin = terminals(PMOS_X, 0.5)
+    gate_contact(top, PMOS_X, ok_y, 2, 0.5, above=True)
+    r_level = ok_y + 2.52
+    top.rect("metal1", ok_gate - 0.13, r_level - 0.13, r_x + 0.13, r_level + 0.13)
+    top.vline("metal1", feed_drain, r_level, feed_y["r"] + 0.3, width=0.26)
+    top.vline("metal1", r_x, LOWER_ROW - 2.0, r_level, width=0.26)
+    r_diode = kit.device("nmosHV", 4, 1)
+    r_chain = {"xr1": 56.0, "xr2": 53.5}
+    for x in r_chain.values():
+        top.place(r_diode, x, LOWER_ROW - 4.0)
+        diode_strap(top, x, LOWER_ROW - 4.0, 4, 1, "right")
+    top.hline("metal1", terminals(r_chain["xr1"], 1)[2], r_x, LOWER_ROW - 2.0)
+    top.hline("metal1", terminals(r_chain["xr2"], 1)[2], terminals(r_chain["xr1"], 1)[0], LOWER_ROW - 2.0)
+    top.vline("metal1", terminals(r_chain["xr2"], 1)[0], TIE_LINES["lower"], LOWER_ROW - 4.0, width=0.26)
+
+    # Wire the lift pair
+    lift_level = lift_y + 0.25
+    first = gate_contact(top, PMOS_X, lift_y, 0.5, 1, above=False)
+    second = gate_contact(top, PMOS_X + 2.5, lift_y, 0.5, 1, above=False)
+    top.rect("metal1", first[0] - 0.13, first[1] - 0.13, second[0] + 0.13, second[1] + 0.13)
+    top.label("metal1", "blank_n", (first[0] + second[0]) / 2, first[1])
+    top.hline("metal1", terminals(PMOS_X, 1)[2], terminals(PMOS_X + 2.5, 1)[0], lift_level)
+    l2_right = terminals(PMOS_X + 2.5, 1)[2]
+    top.via1(l2_right, lift_level)
+    top.via1(l2_pin, lift_level)
+    top.hline("metal2", l2_pin, l2_right, lift_level)
+
+    # Wire okv to the pull-down
+    pull = kit.device("nmosHV", 0.3, 50)
+    top.place(pull, 0, LOWER_ROW)
+    vss_pin, _, pull_drain = terminals(0, 50)
+    okv_x = 51.0
+    top.via1(okv_pin, ok_y + 0.5)
+    top.hline("metal2", okv_pin, okv_x, ok_y + 0.5)
+    top.via2(okv_x, ok_y + 0.5)
+    top.via1(pull_drain, LOWER_ROW + 0.15)
+    top.hline("metal2", pull_drain, okv_x, LOWER_ROW + 0.15)
+    top.via2(okv_x, LOWER_ROW + 0.15)
+    top.vline("metal3", okv_x, LOWER_ROW + 0.15, ok_y + 0.5)
+    top.label("metal3", "okv", okv_x, 5.0)
+    top.vline("metal1", vss_pin, LOWER_ROW + 0.3, TIE_LINES["bottom"], width=0.26)
+
+    # Wire pre round the left side
+    pull_pad = gate_contact(top, 0, LOWER_ROW, 0.3, 50, above=False)
+    top.via1(*pre_pad)
+    top.via1(*pull_pad)
+    top.vline("metal2", pre_pad[0], pre_pad[1], TIE_LINES["top"] - 0.85)
+    top.hline("metal2", PRE_X, pre_pad[0], TIE_LINES["top"] - 0.85)
+    top.vline("metal2", PRE_X, pull_pad[1], TIE_LINES["top"] - 0.85)
+    top.hline("metal2", PRE_X, pull_pad[0], pull_pad[1])
+    top.label("metal2", "pre", PRE_X, 10.0)
+
+    # Tie the substrate and the well
+    top.ptap(-1.5, -2.0, 43.5, -1.5)
+    top.ptap(-1.5, 24.2, 43.0, 24.7)
+    top.ptap(-1.5, -9.5, 60.0, -9.0)
+    top.ptap(-1.5, -9.0, -1.0, -2.0)
+    top.ptap(-1.5, -1.5, -1.0, 24.2)
+    top.hline("metal1", -1.25, 43.25, TIE_LINES["bottom"])
+    top.hline("metal1", -1.25, 42.75, TIE_LINES["top"])
+    top.hline("metal1", -1.25, 59.75, TIE_LINES["lower"])
+    top.vline("metal1", TIE_LINES["left"], TIE_LINES["lower"], TIE_LINES["top"])
+    top.label("metal1", "vss", TIE_LINES["left"], 10.0)
+    top.ntap_stripe(WELL_X[0] + 0.62, -2.0, 59.5, -1.5)
+    top.ntap_stripe(PMOS_X - 0.7, 7.0, 59.5, 7.5)
+    top.label("metal1", "vdd", 55.0, TIE_LINES["bottom"])
+    top.rect("nwell", WELL_X[0], -2.7, WELL_X[1], TOP_ROW + 1.2)
+
+    top.rect("thick_oxide", PRE_X - 0.6, -10.2, r_x + 0.8, 25.4)
     return top.cell
 
 
@@ -520,7 +706,7 @@ def main():
     gds_folder, doc_folder, *names = sys.argv[1:]
     gds_folder, doc_folder = Path(gds_folder), Path(doc_folder)
     gds_folder.mkdir(parents=True, exist_ok=True)
-    for name, draw in (("leak_dac", leak_dac), ("mirror", mirror)):
+    for name, draw in (("leak_dac", leak_dac), ("mirror", mirror), ("bias", bias)):
         if names and name not in names:
             continue
         print(f"drawing {name}")

@@ -1,8 +1,8 @@
 # Layout rules of our own
 
-RULES_GDS := build/gds/leak_dac.gds build/gds/mirror.gds
+RULES_GDS := build/gds/leak_dac.gds build/gds/mirror.gds build/gds/bias.gds
 
-# Check both drawn blocks, after `make gds` has drawn them
+# Check the drawn blocks, after `make gds` has drawn them
 .PHONY: rules
 rules: gds
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE must name a Python with the klayout module"; exit 1; }

@@ -1,0 +1,31 @@
+Gunlek bias: settled vb against the supply
+
+* precharge over, lift off, s held at the sense node's level
+.param supply=3.0
+vsup vdd 0 {supply}
+vblank_n blank_n vdd 0
+vpre pre 0 0
+vpre_n pre_n vdd 0
+vs s 0 1.75
+xbias vb s blank_n pre pre_n okv vdd 0 bias
+
+.control
+set num_threads=1
+
+* settle at 3.0 V, then at 3.6 V
+op
+let low = v(vb)
+set low = $&low
+alterparam supply = 3.6
+reset
+op
+let value = $low
+echo "vb_3v0_v = $&value"
+let value = v(vb)
+echo "vb_3v6_v = $&value"
+let value = (v(vb) - $low) * 1000
+echo "vb_change_mv = $&value"
+let value = v(okv)
+echo "okv_3v6_v = $&value"
+.endc
+.end
