@@ -440,13 +440,17 @@ lies above VTH− and its branches draw 233 nA.
 Layout
 ------
 
-leak_dac and mirror are drawn by ``layout/draw.py`` in common centroid. In
-leak_dac the two fixed units and the groups of 1, 2, 4, 8 and 16 units are
-interleaved on a 5 by 7 core so that every group's centroid lies on the
+leak_dac, mirror and bias are drawn by ``layout/draw.py``. In leak_dac the
+two fixed units and the groups of 1, 2, 4, 8 and 16 units are interleaved in
+common centroid on a 5 by 7 core so that every group's centroid lies on the
 array's centre, inside a ring of dummy units tied off. The mirror's input,
 its 32 output devices and their cascodes are interleaved about a common
-centre with dummies at the ends. Both cells pass the PDK's DRC and LVS, and
-the project's own measurement of LU.b and of the wide-metal spacing.
+centre with dummies at the ends, and its sense and dump cascodes sit in the
+substrate beside the well. In bias, vb runs along the top of the hold
+capacitor and meets the PMOS well only at the leakage source's drain and the
+precharge switch. Its extracted wiring (``make extract``) gives vb 1.9 fF
+to vdd. Every cell passes the PDK's DRC and the project's own measurement of
+LU.b and of the wide-metal spacing, and leak_dac and mirror pass LVS.
 
 .. list-table::
    :header-rows: 1
@@ -458,15 +462,21 @@ the project's own measurement of LU.b and of the wide-metal spacing.
      - 290.4 × 89.4
      - 25,959
    * - mirror
-     - 98.7 × 18.1
-     - 1,786
+     - 93.7 × 18.1
+     - 1,697
+   * - bias
+     - 64.6 × 35.6
+     - 2,300
 
-The areas are CELL.area_um2 of ``signoff run signoff/leak_dac.toml`` and
-``signoff run signoff/mirror.toml``. The other blocks are not drawn yet.
+The areas are CELL.area_um2 of ``signoff run signoff/leak_dac.toml``,
+``signoff run signoff/mirror.toml`` and ``signoff run signoff/bias.toml``.
+The other blocks are not drawn yet.
 
 .. image:: leak_dac.png
 
 .. image:: mirror.png
+
+.. image:: bias.png
 
 Known limitations
 -----------------
