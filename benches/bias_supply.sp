@@ -7,7 +7,7 @@ vblank_n blank_n vdd 0
 vpre pre 0 0
 vpre_n pre_n vdd 0
 vs s 0 1.75
-xbias vb s blank_n pre pre_n okv vdd 0 bias
+xbias vb s blank_n pre pre_n okv lost vdd 0 bias
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 le
 vis s dac_s 0
 vid d dac_d 0
 xmir vdd 0 s d mir_out vb mirror
-xbias vb s blank_n pre pre_n okv vdd 0 bias
+xbias vb s blank_n pre pre_n okv lost vdd 0 bias
 vio mir_out out 0
 xload out 0 rload
 

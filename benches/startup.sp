@@ -12,7 +12,9 @@ redge edge_drive edge_n 10k
 
 * load blank with the Schmitt trigger's resets, blank_n with the lift
 * switches and pre and pre_n with the precharge switch
-xdut blank blank_n pre pre_n edge_n okv vdd 0 startup
+xdut blank blank_n pre pre_n edge_n okv lost vdd 0 startup
+* bias held
+rlost lost 0 100k
 * supply level present, as in the top once the bias cell has seen vdd in range
 vokv okv_drive 0 dc {vdd} pwl(0 0 10u {vdd} 500u {vdd} 510u 0 1.51m 0 1.52m {vdd} 2.1m {vdd})
 rokv okv_drive okv 100k

@@ -16,13 +16,20 @@ vsupply vdd_source 0 pwl(0 3.6 100u 3.6 110u 3.0)
 .ic v(flag)=0 v(xdut.xschmitt.tripn)=3.6 v(xdut.xschmitt.trip)=0 v(xdut.xschmitt.cmp)=3.6
 
 .control
-save flag xdut.out vdd
+save flag xdut.out vdd xdut.vb
 * Gear integration, with the largest step at 1 us: ten times faster than the
 * trapezoidal rule at 50 ns, and it ran to the end at every corner and both
 * temperatures. Run at 1 us, the trapezoidal rule stops the rise bench
 * (supply_step.sp) on a too-small time step at a blanking edge.
 option method=gear
 tran 50n 2m 0 1u
+* the bias must hold its operating point up to the step
+meas tran vb_start find v(xdut.vb) at=0
+meas tran vb_before find v(xdut.vb) at=99u
+if abs(vb_before - vb_start) gt 2m
+  echo "ERROR: the bias node vb has not settled before the step"
+  quit 1
+end
 meas tran flag_before find v(flag) at=99u
 if flag_before gt 0.3
   echo "ERROR: the flag is high before the step"

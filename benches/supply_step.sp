@@ -16,10 +16,17 @@ vsupply vdd_source 0 pwl(0 3.0 100u 3.0 110u {3.0 + step_v})
 .ic v(flag)=0 v(xdut.xschmitt.tripn)=3.0 v(xdut.xschmitt.trip)=0 v(xdut.xschmitt.cmp)=3.0
 
 .control
-save flag xdut.out vdd
+save flag xdut.out vdd xdut.vb
 * Hold the time step to 50 ns. With 1 us steps the transient often stops on
 * a too-small time step at the blanking edges that follow the step.
 tran 50n 2m
+* the bias must hold its operating point up to the step
+meas tran vb_start find v(xdut.vb) at=0
+meas tran vb_before find v(xdut.vb) at=99u
+if abs(vb_before - vb_start) gt 2m
+  echo "ERROR: the bias node vb has not settled before the step"
+  quit 1
+end
 meas tran flag_before find v(flag) at=99u
 if flag_before gt 0.3
   echo "ERROR: the flag is high before the step"

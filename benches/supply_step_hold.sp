@@ -21,7 +21,7 @@ vsupply vdd_source 0 dc {start_v} pwl(0 {start_v} 100u {start_v} 110u {start_v +
 + v(xdut.xschmitt.cmp)=0
 
 .control
-save flag vdd
+save flag vdd xdut.vb xdut.out
 
 * find the rising trip at the starting supply and run the die above it
 if above_trip gt 0
@@ -58,6 +58,13 @@ if time[last] lt 0.9999m
   echo "ERROR: the transient stopped early"
   quit 1
 end
+* the bias must hold its operating point up to the step
+meas tran vb_start find v(xdut.vb) at=0
+meas tran vb_before find v(xdut.vb) at=99u
+if abs(vb_before - vb_start) gt 2m
+  echo "ERROR: the bias node vb has not settled before the step"
+  quit 1
+end
 meas tran flag_before find v(flag) at=99u
 if flag_before lt 0.9 * v(vdd)[0]
   echo "ERROR: the flag is not high before the step"
@@ -68,5 +75,11 @@ end
 let margin = v(flag) - 0.5 * v(vdd)
 meas tran flag_margin min margin from=100u
 echo "flag_margin_v = $&flag_margin"
+
+* out before the step and its lowest level after it, for the record
+meas tran out_before find v(xdut.out) at=99u
+meas tran out_min min v(xdut.out) from=100u
+echo "out_before_v = $&out_before"
+echo "out_min_v = $&out_min"
 .endc
 .end

@@ -1,8 +1,8 @@
 * bias: cascode bias of the junction array, with its power-up precharge
 
-* vb is the leakage of an off PMOS into a stack of five long NMOS diodes,
+* vb is the leakage of an off PMOS into a stack of four long NMOS diodes,
 * held on 2 pF to vss. A supply step reaches it only through a few
-* femtofarads, and its settled value follows vdd by about 40 mV over 3.0 to
+* femtofarads, and its settled value follows vdd by 24 to 47 mV over 3.0 to
 * 3.6 V, slowly. From vss it would take seconds to settle at 125 degC, so at
 * power-up pre drives vb to the level of a short stack, at or above the
 * settled vb from 125 to 175 degC, and vb then creeps down to it at the
@@ -11,19 +11,34 @@
 * While blank is high, a wide follower from vdd lifts s about 0.1 V above
 * the level that the sense cascode holds. The cascode is then off, and once
 * blank falls the units pull s down to it, so out always starts from below.
-.subckt bias vb s blank_n pre pre_n okv vdd vss
+.subckt bias vb s blank_n pre pre_n okv lost vdd vss
 
 * Leakage source
-* 2/0.5 held off, about 0.2 nA at 150 degC
+* 20/0.5 held off, about 2 nA at 150 degC and still 1 pA at 27 degC, far above
+* what gmin draws from the stack there
 xsrc vb vdd vdd vdd sg13_hv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Bias stack
-* 0.3/10 diodes, about 0.47 V each at the source's current
-xa1 vb vb a1 vss sg13_hv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xa2 a1 a1 a2 vss sg13_hv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xa3 a2 a2 a3 vss sg13_hv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xa4 a3 a3 a4 vss sg13_hv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xa5 a4 a4 vss vss sg13_hv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 0.3/10 diodes, about 0.57 V each at the source's current. Four of them,
+* not five smaller ones, because each diode adds its share of the source's
+* rise with vdd: vb moves 32 mV over 3.0 to 3.6 V at tt and 150 degC.
+xa1 vb vb a1 vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xa2 a1 a1 a2 vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xa3 a2 a2 a3 vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xa4 a3 a3 vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* Loss of the bias
+* A half copy of the source pulls lost up and a copy of the stack's bottom
+* diode pulls it down. Settled, the stack carries the whole source current
+* and lost sits at vss. Once vb lies more than about 0.13 V below its level,
+* after a dip of vdd has drained it or a slow ramp has cut the precharge
+* short, the stack carries less than half and lost rises, which restarts the
+* blanking with the precharge. vb would otherwise creep back up at the
+* leakage current, and s with it, through the sense cascode.
+xws lost vdd vdd vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xwk lost a3 vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* 1/1 gate, holds lost at vss while the leakage is too small to set it
+xwc vss lost vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Hold capacitor
 * Three NMOS gates of 20 x 8 um, about 2 pF once inverted
@@ -66,12 +81,5 @@ xjqp q pre_n vb vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xlp1 l1 blank_n vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlp2 l2 blank_n l1 vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlf l2 vb s vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* wire load estimates
-cw_q q vss 5f
-cw_okv okv vss 5f
-cw_r r vss 5f
-cw_l1 l1 vss 2f
-cw_l2 l2 vss 5f
 
 .ends bias

@@ -2,7 +2,7 @@
 
 * The leaf blocks come from their own files, which a testbench includes ahead
 * of this one. Capacitors named cw are wire load estimates of the nets
-* between blocks. Nets inside the drawn leak_dac and mirror (s, d) get their
+* between blocks. Nets inside the drawn leak_dac, mirror and bias get their
 * wiring from the extraction instead.
 .subckt gunlek vdd vdd_core vss code_n4 code_n3 code_n2 code_n1 code_n0
 + trial_rst flag flag_core
@@ -10,10 +10,10 @@
 * sense chain
 xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss leak_dac
 xmirror vdd vss s d out vb mirror
-xbias vb s blank_n pre pre_n okv vdd vss bias
+xbias vb s blank_n pre pre_n okv lost vdd vss bias
 xload out vss rload
 xschmitt out flag blank reset vdd vss schmitt
-xstartup blank blank_n pre pre_n edge_n okv vdd vss startup
+xstartup blank blank_n pre pre_n edge_n okv lost vdd vss startup
 
 * code change watch, restarts the blanking
 xwatch sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 edge_n vdd vss code_watch

@@ -1,10 +1,10 @@
 * leak_dac: leakage unit array
 
 * Each unit is an sg13_hv_nmos held off (gate and body on vss) with source and
-* drain joined, so only its n+ junctions leak. The mirror's replica stack
-* holds d at the bias of s at code 8, within a few mV. Away from it d drifts,
-* by about 0.13 V at code 0 and -0.09 V at code 16 at 150 degC, and a group
-* that moves between s and d is recharged through the mirror input.
+* drain joined, so only its n+ junctions leak. The mirror's dump cascode holds
+* d at the bias of s at code 8, within a few mV. Away from it d drifts, by
+* about 80 mV at code 0 and -40 mV at code 16 at 150 degC, and a group that
+* moves between s and d is recharged through the sense cascode.
 .subckt leak_dac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
 
 * fixed base, two units on s
@@ -65,11 +65,11 @@ xd4 g4 selb4 sel4 d vdd vss leak_dac_switch
 
 * one leakage unit
 .subckt leak_dac_unit n vss
-* 10/0.5 with a combed source and drain, each 100 um2 with 322 um of edge
-* (a 1 um spine and eleven 0.6 x 13.64 um teeth). The edge junction leaks with
-* a lower activation energy than the area, which flattens the slope of
-* ln(I_u R_L) from 0.077 to 0.068 /K at 150 degC and widens the trim span. The
-* unit still leaks about 140 pA at 150 degC.
+* 10/0.5 with a combed source and drain, each 61.8 um2 with 540 um of edge
+* (a 1 um spine and nineteen 0.2 x 13.64 um teeth). The edge junction leaks
+* with a lower activation energy than the area, which flattens the slope of
+* ln(I_u R_L) to 0.066 /K at 150 degC, and widens the trim span to 41 degC
+* with s held near 1.7 V. The unit leaks about 93 pA at 150 degC.
 xm n vss n vss sg13_hv_nmos w=10u l=0.5u as=61.8p ad=61.8p ps=540u pd=540u
 .ends leak_dac_unit
 

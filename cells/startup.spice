@@ -12,11 +12,12 @@
 * A low pulse on edge_n, from a change of the code, sets a latch that pulls
 * rc to vdd and restarts the timer. The latch is cleared only once rc is
 * near vdd, so rc crosses the stage's threshold while it is still driven.
-* pre, the bias precharge, follows blank only at power-up: node pw rises
-* with the supply and is cleared when the blanking ends, so a restart
+* pre, the bias precharge, follows blank only at power-up and when the bias
+* cell reports its bias lost: node pw rises with the supply or is set by
+* lost, and is cleared when the blanking ends, so a restart on a code change
 * blanks without disturbing the settled bias.
 
-.subckt startup blank blank_n pre pre_n edge_n okv vdd vss
+.subckt startup blank blank_n pre pre_n edge_n okv lost vdd vss
 
 * Timing resistor
 * 2400 um of 0.5 um rhigh, about 7.8 Mohm at 27 degC, sets T_b with the capacitor
@@ -76,6 +77,18 @@ XNFULL full_n rc vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u p
 * 0.5/2 lifts the 12 pF of rc to vdd within about 2 us
 XMSET rc hold_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* Restart on a lost bias
+* While lost is high, rc is held at vdd and pw is set, so the blanking and
+* the precharge last until the bias is back at its level, and the timer then
+* runs T_b. Holding rc, rather than pulsing the restart latch, keeps a long
+* dip of vdd from cycling the timer. 0.3/10 devices keep the inverter's
+* current small while lost moves slowly.
+XPLI lost_n lost vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNLI lost_n lost vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.5/2, as strong as the restart pull-up
+XPLOST rc lost_n vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPW pw lost_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * Power-up mark
 * 100 fF from vdd carries pw up with a ramp, 1.6 nA on a 1 ms ramp against
 * the off current of the 0.3/4 clear. The clear holds pw at vss whenever the
@@ -102,6 +115,7 @@ cw_ntap ntap vss 20f
 cw_pm pm vss 2f
 cw_full full_n vss 2f
 cw_rb rb vss 2f
+cw_lost_n lost_n vss 2f
 
 .ends startup
 

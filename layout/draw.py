@@ -526,19 +526,19 @@ def bias(layout, kit):
             top.vline("metal1", pin, TIE_LINES["bottom"], 0, width=0.26)
 
     # Stack the bias diodes, xa1 on top
-    diode = kit.device("nmosHV", 3, 10)
+    width = 0.3
+    diode = kit.device("nmosHV", width, 10)
     left, _, right = terminals(STACK_X, 10)
-    levels = [VB_LINE - 3.52 - n * STACK_PITCH for n in range(5)]
+    levels = [VB_LINE - 0.52 - width - n * STACK_PITCH for n in range(4)]
     for n, y in enumerate(levels):
         top.place(diode, STACK_X, y)
-        diode_strap(top, STACK_X, y, 3, 10, "left" if n % 2 == 0 else "right")
+        diode_strap(top, STACK_X, y, width, 10, "left" if n % 2 == 0 else "right")
 
     # Join each source to the next drain down, the last to the tie
-    top.vline("metal1", right, levels[1], levels[0] + 3, width=0.26)
-    top.vline("metal1", left, levels[2], levels[1] + 3, width=0.26)
-    top.vline("metal1", right, levels[3], levels[2] + 3, width=0.26)
-    top.vline("metal1", left, levels[4], levels[3] + 3, width=0.26)
-    top.vline("metal1", right, TIE_LINES["bottom"], levels[4], width=0.26)
+    top.vline("metal1", right, levels[1], levels[0] + width, width=0.26)
+    top.vline("metal1", left, levels[2], levels[1] + width, width=0.26)
+    top.vline("metal1", right, levels[3], levels[2] + width, width=0.26)
+    top.vline("metal1", left, TIE_LINES["bottom"], levels[3], width=0.26)
 
     # Place the lift follower
     follower = kit.device("nmosHV", 10, 1)
@@ -559,7 +559,7 @@ def bias(layout, kit):
 
     # Join vb
     top.rect("metal1", terminals(0, 8)[1] - 0.13, VB_LINE - 0.13, vb_pin + 0.13, VB_LINE + 0.13)
-    top.rect("metal1", left - 0.13, levels[0] + 3, left + 0.13, VB_LINE)
+    top.rect("metal1", left - 0.13, levels[0] + width, left + 0.13, VB_LINE)
     top.rect("metal1", vb_pin - 0.13, 20, vb_pin + 0.13, TOP_ROW)
     top.label("metal1", "vb", 15.0, VB_LINE)
 

@@ -99,7 +99,7 @@ xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 le
 vis s dac_s 0
 vid d dac_d 0
 xmir vdd 0 s d mir_out vb mirror
-xbias vb s blank_n pre pre_n okv vdd 0 bias
+xbias vb s blank_n pre pre_n okv lost vdd 0 bias
 vio mir_out held 0
 vheld held 0 {{vth}}
 
@@ -176,7 +176,7 @@ vpre_n pre_n vdd 0
 * sense chain into the Schmitt trigger, resets released through 10 kohm
 xdac s d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
 xmir vdd 0 s d out vb mirror
-xbias vb s blank_n pre pre_n okv vdd 0 bias
+xbias vb s blank_n pre pre_n okv lost vdd 0 bias
 xload out 0 rload
 rblank blank 0 10k
 rtrial trial 0 10k
