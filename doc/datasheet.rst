@@ -449,8 +449,8 @@ centre with dummies at the ends, and its sense and dump cascodes sit in the
 substrate beside the well. In bias, vb runs along the top of the hold
 capacitor and meets the PMOS well only at the leakage source's drain and the
 precharge switch. Its extracted wiring (``make extract``) gives vb 1.9 fF
-to vdd. Every cell passes the PDK's DRC and the project's own measurement of
-LU.b and of the wide-metal spacing, and leak_dac and mirror pass LVS.
+to vdd. Every cell passes the PDK's DRC and LVS, and the project's own
+measurement of LU.b and of the wide-metal spacing.
 
 .. list-table::
    :header-rows: 1

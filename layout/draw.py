@@ -53,8 +53,8 @@ class Sheet:
     def label(self, metal, text, x, y):
         self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.DText(text, on_grid(x), on_grid(y)))
 
-    def place(self, child, x, y, mirror=False):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(on_grid(x), on_grid(y)))))
+    def place(self, child, x, y, mirror=False, quarter_turns=0):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(quarter_turns, mirror, db.DVector(on_grid(x), on_grid(y)))))
 
     def contact(self, x, y):
         self.rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
@@ -497,6 +497,7 @@ PMOS_X = 49.0
 LOWER_ROW = -4.0
 TIE_LINES = {"bottom": -1.75, "top": 24.45, "lower": -9.25, "left": -1.25}
 PRE_X = -2.7
+HALF_SOURCE = (49.68, -0.9)
 
 
 def terminals(x, length):
@@ -539,6 +540,12 @@ def bias(layout, kit):
     top.vline("metal1", left, levels[2], levels[1] + width, width=0.26)
     top.vline("metal1", right, levels[3], levels[2] + width, width=0.26)
     top.vline("metal1", left, TIE_LINES["bottom"], levels[3], width=0.26)
+
+    # Copy the bottom diode below it, its source on the same line to the tie
+    watch_y = levels[3] - STACK_PITCH
+    top.place(diode, STACK_X, watch_y)
+    watch_gate = gate_contact(top, STACK_X, watch_y, width, 10, above=True)
+    top.vline("metal1", watch_gate[0], watch_gate[1], levels[3] + width + 0.52, width=0.26)
 
     # Place the lift follower
     follower = kit.device("nmosHV", 10, 1)
@@ -662,6 +669,33 @@ def bias(layout, kit):
     top.vline("metal2", PRE_X, pull_pad[1], TIE_LINES["top"] - 0.85)
     top.hline("metal2", PRE_X, pull_pad[0], pull_pad[1])
     top.label("metal2", "pre", PRE_X, 10.0)
+
+    # Lay the half source below the well tie, gate and source on the vdd line
+    # It lies on its side, because a 10 um finger upright does not fit between
+    # the well ties. Its drain is the lower row and its gate is contacted at the left end.
+    half = kit.device("pmosHV", 10, 0.5)
+    half_x, half_y = HALF_SOURCE
+    top.place(half, half_x + 10, half_y, quarter_turns=1)
+    top.rect("poly", half_x - 0.75, half_y + 0.34, half_x - 0.1, half_y + 0.84)
+    top.contact(half_x - 0.52, half_y + 0.59)
+    top.rect("metal1", half_x - 0.65, half_y + 0.46, half_x + 0.12, half_y + 1.11)
+
+    # Place the hold gate of lost below the follower
+    hold_lost = kit.device("nmosHV", 1, 1)
+    top.place(hold_lost, FOLLOWER_X, 0)
+    lost_pad = gate_contact(top, FOLLOWER_X, 0, 1, 1, above=False)
+    for pin in terminals(FOLLOWER_X, 1)[0::2]:
+        top.vline("metal1", pin, TIE_LINES["bottom"], 0, width=0.26)
+
+    # Wire lost on Metal2 under the leakage source, clear of vb
+    lost_y = half_y + 0.15
+    watch_drain = terminals(STACK_X, 10)[2]
+    top.via1(watch_drain, watch_y + 0.15)
+    top.via1(*lost_pad)
+    top.via1(half_x + 0.62, lost_y)
+    top.vline("metal2", watch_drain, lost_y, watch_y + 0.15)
+    top.hline("metal2", watch_drain, half_x + 0.62, lost_y)
+    top.label("metal2", "lost", 44.0, lost_y)
 
     # Tie the substrate and the well
     top.ptap(-1.5, -2.0, 43.5, -1.5)
