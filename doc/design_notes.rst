@@ -682,156 +682,262 @@ labelled as one (see the model below).
 Model of errors and noise
 -------------------------
 
-The model in ``model/`` predicts the rising trip of every code from block
-runs at the same corner. Code n trips where
+The model in ``model/`` predicts the rising trip of every code at any vdd
+from 3.0 to 3.6 V from block runs at the same corner. At code n, with g(n)
+of its five groups steered to s, the DAC sinks I_s from s and the mirror
+passes I_out to out:
 
 .. code-block:: text
 
-   (2 + n) I_u(T) G(T) R_L(T) = VTH+(T)
+   I_s(n)  = (2 + n) I_u − (5 + 2 g(n)) I_sw − I_off
+   I_out   = G I_s + K I_u
 
-and releases where the same product falls to VTH−(T). The search keeps the
-largest code whose rising trip lies above 150 °C, and the model runs it bit
-by bit as the logic does. The unit current has the form of JUNCAP2 (the
-JUNCAP2 200.5 model that the kit's PSP 103.6 models contain, its temperature
-scaling of the ideal and Shockley-Read-Hall currents):
+Code n trips where I_out R_L = VTH+ and releases where the same product
+falls to VTH−. The search keeps the largest code whose rising trip lies
+above 150 °C, and the model runs it bit by bit as the logic does.
+
+I_sw is the net leakage of one switch terminal on s. It is mostly the p+
+drain of the switch's PMOS, whose n-well sits on vdd, so it flows into s
+against the units. The s side of the five switches to s is on s at every
+code, and each group steered to s adds the group side of both its
+switches. Whatever the code, five of these terminals belong to switches
+that are off, and I_off is their own leakage on top, a current that grows
+steeply with vdd and little with temperature, as gate-induced drain leakage
+does. K I_u is the
+leakage of the mirror's own junctions on s and out, counted in units of
+I_u at the output.
+
+The unit current has the form of JUNCAP2 (the JUNCAP2 200.5 model that the
+kit's PSP 103.6 models contain, its temperature scaling of the ideal and
+Shockley-Read-Hall currents), and its generation term follows vdd through
+the bias of s:
 
 .. code-block:: text
 
-   I_u(T)   = I_diff ftd(T, Eg_area)^2 + I_gen ftd(T, Eg_gen)
-   ftd(T)   = (T / Tr)^1.5 exp((Eg(Tr) / k Tr − Eg(T) / k T) / 2)
-   Eg(T)    = Eg − 7.02e-4 T^2 / (1108 + T)
+   I_u(T, V) = I_diff ftd(T, Eg_area)^2 + I_gen (1 + γ y) ftd(T, Eg_gen)
+   ftd(T)    = (T / Tr)^1.5 exp((Eg(Tr) / k Tr − Eg(T) / k T) / 2)
+   Eg(T)     = Eg − 7.02e-4 T^2 / (1108 + T)
+   x         = (T − 150 °C) / 50 °C
+   y         = (V − 3.3 V) / 0.3 V
 
-Tr is 150 °C, so I_diff and I_gen are each term's share at 150 °C. Eg_area
-is 1.1984 V, PHIGBOT of the kit's hv NMOS. Eg_gen is fitted and carries the
-generation and tunnelling currents of the area and the combed edge together.
-G, ln R_L, VTH+ and VTH− are quadratics in temperature.
+Tr is 150 °C, so I_diff and I_gen are each term's share at 150 °C and
+3.3 V. Eg_area is 1.1984 V, PHIGBOT of the kit's hv NMOS. Eg_gen is fitted
+and carries the generation and tunnelling currents of the area and the
+combed edge together. G, ln R_L, VTH+, VTH−, ln I_sw and I_off are
+quadratics in x with a term linear in y, and K is linear in y.
 
 The ``model`` bench (``signoff sim signoff/gunlek.toml model --corner C``)
-runs, at 110 to 185 °C in 5 °C steps:
+runs, at 3.0, 3.3 and 3.6 V and at 110 to 185 °C in 5 °C steps:
 
 - the Schmitt trigger alone, its input swept up and down in 1 mV steps
   through 5 MΩ, for VTH+ and VTH−;
-- leak_dac and mirror with out held at VTH+ of that temperature, at the code
-  whose output current comes nearest the load's current there, and rload
-  alone held at VTH+, for I_u, G and R_L at the bias of a trip.
+- mirror and bias with s sunk by a current source and out held at VTH+
+  through an ammeter, and rload alone held at VTH+. The sink is set in
+  three steps (one to the load current over the output current, then two
+  secant steps) until out carries the load's current at VTH+, as at a
+  trip, to within 0.001 %. This gives G, K, R_L and the bias of s at a
+  trip;
+- leak_dac alone with s and d held at that bias, at codes 0, 1, 2, 4, 8, 16
+  and 31, for I_u, I_sw and I_off by least squares. The three currents
+  leave less than 0.001 % of any DAC current unexplained.
 
-It then fits the model, sweeps the whole circuit over temperature at codes
-0, 8, 16, 24 and 31 in 0.25 °C steps, and runs .noise. Its figures at each
-corner (extracted core, ``make model-params``, which wrote
-``model/params/``):
+Every block run thus sits at the current of a trip, 0.84 to 0.94 nA into
+the mirror at tt over the whole range of temperature. s then lies at 1.39 V at 110 °C and
+1.94 V at 185 °C (tt, 3.3 V), because vb rises with the leakage that makes
+it. The bench fits the model, sweeps the whole circuit over temperature at
+codes 0, 8, 16, 24 and 31 in 0.25 °C steps at the corner's vdd, and runs
+.noise. Its figures at each corner come from the schematic of every block
+(the commands of ``make model-params`` run with ``--schematic`` while the
+drawn cells were being redrawn, which wrote ``model/params/``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow
-     - fast
+     - tt (3.3 V)
+     - slow (3.0 V)
+     - fast (3.6 V)
    * - trip_error_c, model minus transistors (°C)
-     - +0.30 (code 8)
-     - +0.38 (code 16)
-     - −0.46 (code 31)
+     - −0.15 (code 31)
+     - −0.15 (code 31)
+     - +0.14 (code 8)
    * - Error at codes 0 / 8 / 16 / 24 / 31 (°C)
-     - −0.08 / +0.30 / +0.22 / +0.07 / −0.25
-     - −0.11 / +0.30 / +0.38 / +0.10 / −0.38
-     - −0.03 / +0.32 / +0.24 / +0.10 / −0.46
+     - +0.07 / +0.09 / −0.11 / +0.06 / −0.15
+     - +0.04 / −0.04 / +0.06 / +0.03 / −0.15
+     - −0.02 / +0.14 / +0.07 / −0.08 / −0.10
+   * - Trip of codes 0 and 31 on transistors (°C)
+     - 173.88, 132.38
+     - 170.88, 128.63
+     - 178.13, 136.88
    * - I_diff / I_gen at 150 °C (pA)
-     - 93.6 / 47.6
-     - 93.2 / 39.9
-     - 95.4 / 52.9
-   * - Eg_gen (V)
-     - 0.893
-     - 0.887
-     - 0.882
+     - 65.1 / 35.6
+     - 64.9 / 39.1
+     - 65.1 / 33.4
+   * - Eg_gen (V), γ
+     - 1.022, 0.011
+     - 1.018, 0.018
+     - 1.029, 0.007
    * - Largest residual of the leakage fit (%)
-     - 2.3
-     - 2.0
-     - 2.0
-   * - G, R_L (MΩ), VTH+ (V), VTH− (V) at 150 °C
-     - 31.90, 27.06, 1.214, 0.475
-     - 31.75, 33.83, 1.278, 0.492
-     - 31.98, 20.30, 1.162, 0.466
+     - 0.34
+     - 0.39
+     - 0.31
+   * - I_sw, I_off at 150 °C (pA)
+     - 11.46, 0.27
+     - 9.35, −0.01
+     - 14.07, 3.80
+   * - d ln I_sw / d vdd (1/V), largest residual of its fit (%)
+     - 0.41, 1.9
+     - 0.40, 1.9
+     - 0.42, 2.0
+   * - G, K at 150 °C
+     - 31.55, 3.14
+     - 31.64, 2.86
+     - 31.35, 3.25
+   * - R_L (MΩ), VTH+ (V), VTH− (V) at 150 °C
+     - 40.50, 1.214, 0.475
+     - 50.62, 1.278, 0.492
+     - 30.37, 1.162, 0.466
    * - Code found, its trip and hysteresis (°C)
-     - 7, 151.42, 13.8
-     - 6, 151.53, 13.6
-     - 10, 150.08, 13.9
+     - 8, 150.21, 13.6
+     - 6, 150.85, 14.0
+     - 11, 151.00, 13.0
+   * - Trip of that code at 3.0 and 3.6 V (°C)
+     - 150.14, 150.30
+     - 150.85, 151.02
+     - 150.66, 151.00
    * - Run time of the bench (s)
-     - 73
-     - 65
-     - 70
+     - 101
+     - 92
+     - 103
 
-The residual of the leakage fit comes from the bias of s. Each block run
-sits at the code nearest a trip, and s moves by up to 0.2 V between them,
-which moves the units' generation current by about 2 %. On one code (code 8
-at every temperature, printed by the bench as ``unit_fit_code8_residual_pct``)
-the same form leaves 0.05 % at tt and slow and 0.13 % at fast. A single
-activation energy fitted at 135, 150 and 170 °C puts the trip of code 0
-0.70, 0.52 and 1.34 °C from the JUNCAP2 form at tt, slow and fast.
+The switch terms weigh most at the low codes. At code 0 and 150 °C the five
+switch terminals take 28 % of what the two fixed units sink at tt (see
+Design failures). I_sw
+moves with the bias across its p+ junction (vdd less s), which is why ln
+I_sw is fitted over temperature and vdd rather than in the JUNCAP2 form.
+The I_off fit leaves up to 0.7 pA, less than 0.1 % of the 0.9 nA that s
+carries at a trip. A single activation energy fitted at 135, 150 and 170 °C
+puts the trip of code 0 1.11, 0.64 and 1.89 °C from the JUNCAP2 form at tt,
+slow and fast.
 
-At the fast corner the model keeps code 10 (150.08 °C) where the trim bench
-finds code 9, because the trip of code 10 lies 0.1 °C below 150 °C on
-transistors, within the model's error.
+Over 3.0 to 3.6 V, vb rises by 43, 70 and 30 mV at 150 °C (tt, slow, fast)
+and s by 37, 58 and 25 mV. VTH+ moves by less than 0.3 mV and VTH− rises by
+about 3 mV. The trimmed code's trip rises by
+0.15, 0.17 and 0.34 °C from 3.0 to 3.6 V, mostly because I_sw grows with
+vdd (by 0.41 in ln I_sw per volt) and takes more of the units' current. The
+trim bench on the same schematics at tt (``signoff sim signoff/gunlek.toml
+trim --corner tt --schematic``) finds code 8 at 150.19 °C, 150.12 °C at
+3.0 V and 150.38 °C at 3.6 V, against 150.21, 150.14 and 150.30 °C from the
+model.
 
-The planted fault ``code_bits_swapped`` gives the shifters of code bits 3 and
-4 each other's input at the analog top, so the DAC steers 18 units at code 8
-and 10 at code 16. The model takes the code as written, and trip_error_c
-becomes +8.80, +8.80 and +8.82 °C at tt, slow and fast (``signoff sim`` of
-the model bench on a patched copy), against the limit of ±2 °C.
+The planted fault ``code_bits_swapped`` gives the shifters of code bits 3
+and 4 each other's input at the analog top, so the DAC steers 18 units at
+code 8 and 10 at code 16. The model takes the code as written, and
+trip_error_c becomes −8.86, +9.21 and +8.89 °C at tt, slow and fast
+(``signoff sim`` of the model bench with ``--schematic`` on a patched copy),
+against the limit of ±2 °C.
 
 Population
 ~~~~~~~~~~
 
 ``make model-population`` runs the bench's block runs at 150 °C over 100
 fixed-seed mismatch samples at tt (``signoff sim -j 1 model/population.toml
-model_blocks --samples 100``). Their spread, written to
-``model/params/spread.json``, is 3.77 % in G, 0.08 % in R_L, 1.43 % in VTH+
-and 3.24 % in VTH−. Every die of the population draws those quantities with
-their measured covariance, and a die-level leakage factor that is an
-estimate: the published 20 °C offset (see Mismatch) taken as three sigma of
-a log-normal spread, σ(ln I) = 0.453. Each unit of a die leaks alike,
-because no figure for the spread within an array was found. The trimmed trip
-of 10,000 dies (seed 1) at each corner's parameters:
+model_blocks --samples 100``, here with ``--schematic``). Their spread,
+written to ``model/params/spread.json``, is 4.20 % in G, 0.06 % in R_L,
+1.43 % in VTH+ and 3.24 % in VTH−. The mismatch moves s by 7.8 mV (σ) and
+the unit current by 0.19 %, which the population leaves out. Every die of
+the population draws G, R_L, VTH+ and VTH− with their measured covariance,
+a die-level leakage factor on I_u, I_sw and I_off that is an estimate (the
+published 20 °C offset, see Mismatch, taken as three sigma of a log-normal
+spread, σ(ln I) = 0.453), and its supply, uniform from 3.0 to 3.6 V. Each
+unit of a die leaks alike, because no figure for the spread within an array
+was found. Each die is trimmed at 150 °C at its own supply. The trimmed
+trip of 10,000 dies (seed 1) at each corner's parameters, at the supply of
+the trim and then with the same code at each end of the range:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Supply
      - tt
      - slow
      - fast
    * - Mean, σ (°C)
-     - 150.8, 0.70
-     - 150.9, 0.76
-     - 150.7, 0.66
+     - drawn
+     - 150.9, 0.75
+     - 151.1, 0.90
+     - 150.7, 0.74
+   * -
+     - 3.0 V
+     - 150.7, 0.71
+     - 151.0, 0.85
+     - 150.6, 0.72
+   * -
+     - 3.6 V
+     - 151.0, 0.82
+     - 151.2, 0.96
+     - 150.9, 0.80
+   * - Within ±3 °C (%)
+     - drawn
+     - 97.7
+     - 95.5
+     - 98.4
+   * -
+     - 3.0 V
+     - 98.6
+     - 96.6
+     - 98.8
+   * -
+     - 3.6 V
+     - 96.6
+     - 93.8
+     - 97.9
+   * - Within ±1.5 °C (%)
+     - drawn
+     - 82.8
+     - 74.1
+     - 89.5
+   * -
+     - 3.0 V
+     - 86.3
+     - 77.1
+     - 92.0
+   * -
+     - 3.6 V
+     - 77.8
+     - 70.5
+     - 84.8
    * - Range (°C)
-     - 147.5 to 157.1
-     - 146.0 to 155.6
-     - 150.0 to 159.8
-   * - Within ±3 °C, outside (%)
-     - 98.5, 1.5
-     - 98.0, 2.0
-     - 98.9, 1.1
-   * - Within ±1.5 °C, outside (%)
-     - 86.4, 13.6
-     - 82.7, 17.3
-     - 90.3, 9.7
+     - drawn
+     - 150.0 to 157.1
+     - 147.0 to 155.6
+     - 150.0 to 160.9
    * - Dies with no code above 150 °C
-     - 3
-     - 10
+     - drawn
+     - 0
+     - 4
      - 0
    * - Leakage range for ±3 °C, relative to the typical die
-     - 0.24 to 1.99
-     - 0.22 to 1.79
-     - 0.30 to 2.41
+     - corner's
+     - 0.24 to 1.78
+     - 0.20 to 1.42
+     - 0.32 to 2.44
    * - Leakage range for ±1.5 °C
-     - 0.27 to 1.11
-     - none (the typical die trims to 151.53 °C)
-     - 0.33 to 1.21
+     - corner's
+     - 0.27 to 1.01
+     - 0.96 to 1.06
+     - 0.73 to 1.36
 
-The leakage ranges hold mismatch at zero. Above the upper end the search
-lands on code 1 or 0, whose steps are 3.9 and 5.5 °C (review R17). Below
-the lower end even code 31 trips above 153 °C. You can draw dies of the
-population for a testbench with ``python3 -m model.dies``.
+A die trimmed and run at the same supply never trips below 150 °C unless
+no code trips above it, and one run at 3.0 V after a trim at a higher
+supply trips up to 0.7 °C lower (149.3 °C at fast). The leakage ranges hold
+mismatch at zero at the corner's own vdd. Above the upper end the search
+lands on code 1 or 0, whose steps are 4.5 and 5.2 °C at tt (review R17). Below the
+lower end even code 31 trips above 153 °C. At slow the typical die trims to
+150.85 °C, so a leakage only 4 % lower or 6 % higher leaves ±1.5 °C. You
+can draw dies of the population for a testbench with ``python3 -m
+model.dies``, which gives each die its drawn supply and the trips there.
 
 Chatter
 ~~~~~~~
@@ -840,14 +946,15 @@ The chatter risk is an estimate from .noise, because ngspice's devices are
 silent in transient. The bench runs .noise from 0.1 Hz to 1 GHz on the sense
 chain and the Schmitt trigger at the code that the model finds, 0.5 °C above
 its rising trip, where the flag is high and only that state exists. The
-noise at the Schmitt input is 1.62, 1.70 and 1.55 mV rms at tt, slow and
-fast, or 18, 18 and 19 m°C against the slope of out over VTH+. The two
-diodes of the mirror's input stack give most of it, and the load's rhigh gives
-0.14 mV of thermal noise. No entry of the run is negative or not a number,
-including the DAC's fully-on transmission gates. A false release needs out
-to fall by VTH+ − VTH− (0.74 V at tt), about 450 σ, so Rice's rate with the
-spectrum's rms frequency gives a chance of 10^-45000 within ten years. The
-hysteresis, not the noise, sets the release.
+noise at the Schmitt input is 2.16, 2.22 and 2.17 mV rms at tt, slow and
+fast, or 24, 24 and 25 m°C against the slope of out over VTH+. The input
+stack's two diodes and the sense cascode rank first among the devices, and
+the load's rhigh gives 0.12 mV of thermal noise. No entry of the run is
+negative or not a number, including the DAC's fully-on transmission gates.
+A false release needs out to fall by VTH+ − VTH− (0.74 V at tt), about
+340 σ, so Rice's rate with the spectrum's rms frequency gives a chance of
+10^-25000 within ten years. The hysteresis, not the noise, sets the
+release.
 
 Design failures
 ---------------
@@ -986,6 +1093,31 @@ A schematic fault that no longer reaches the simulation
    layout script (``signoff/leak_dac.toml``), and the circuit fault of
    ``signoff/gunlek.toml`` wires the second segment of the load in parallel
    with the first, which code31_trip must catch.
+
+Model block runs on the cascoded array
+   When the array moved onto NMOS cascodes, the first model run at tt
+   (schematic) stopped with the leakage fit leaving 5.83 % at a block run,
+   above its limit of 4 %. At 170 °C the chain runs gave 334 pA per unit at
+   code 0 and 400 pA at code 8. The switches' PMOS junctions, in an n-well
+   on vdd, source current into s, and at code 0 the five terminals always
+   on s take 28 % of what the two fixed units sink. The DAC now runs alone
+   with s and d held at a trip's bias, at seven codes that separate I_u,
+   I_sw and I_off, and the mirror runs with a current sink on s. The unit
+   fit leaves 0.31 to 0.39 %, and its limit is now 1 %.
+
+Mirror sink set by fixed-point steps
+   Three steps of the sink times the load current over the output current
+   left out 0.16 % off the load current at 180 °C at slow and 0.13 % at
+   185 °C at fast, above the 0.1 % that the bench allows, because K I_u
+   grows at hot. Two of the three steps are now secant steps, which leave
+   at most 0.0005 %.
+
+Switches that are off, at the fast corner
+   At ff and 3.6 V, units and switch terminals alone left 0.55 % of the DAC
+   current unexplained at 110 °C, above the 0.5 % that the bench allows.
+   The five switches that are off source 2.9 pA into s there at any code,
+   0.4 pA at 3.0 V. The DAC fit now carries I_off, and leaves less than
+   0.001 %.
 
 Model chain run at one code
    With the block runs at code 8, the mirror's output reached 3.2 V above

@@ -20,8 +20,17 @@ FIT_POINTS_C = (135, 150, 170)
 SWEEPS = {0: (130, 215), 8: (115, 200), 16: (115, 200), 24: (105, 190), 31: (95, 170)}
 SWEEP_STEP_C = 0.25
 
-# The chain runs at the code whose output lies nearest VTH+, starting from code 8
-START_CODE = 8
+# Block runs at both ends of the supply range and at its middle
+SUPPLIES_V = (3.0, 3.3, 3.6)
+
+# The mirror's output is set to the load current in three steps, to 0.1 %
+LOAD_GUESS_OHM = 40e6
+MIRROR_ITERATIONS = 2
+MIRROR_MATCH = 1e-3
+
+# The DAC at code 0, at each group alone and at code 31, which separates the
+# units from the switches
+DAC_CODES = (0, 1, 2, 4, 8, 16, 31)
 
 # Schmitt input sweeps, in 1 mV steps
 SCHMITT_RANGE_V = (0.1, 1.9)
@@ -31,14 +40,14 @@ class BenchError(Exception):
     pass
 
 
-def code_drive():
-    """Select lines driven from vdd through 10 kohm, as a shifter output would."""
+def code_drive(rail="vdd"):
+    """Select lines driven from the rail through 10 kohm, as a shifter output would."""
     lines = [".param b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}",
              ".param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}",
              ".param b0={code-2*floor(code/2)}"]
     for bit in range(5):
-        lines.append(f"vs{bit} s{bit} 0 {{vdd*b{bit}}}")
-        lines.append(f"vb{bit} sb{bit} 0 {{vdd*(1-b{bit})}}")
+        lines.append(f"vs{bit} s{bit} 0 {{{rail}*b{bit}}}")
+        lines.append(f"vb{bit} sb{bit} 0 {{{rail}*(1-b{bit})}}")
         lines.append(f"rs{bit} s{bit} sel{bit} 10k")
         lines.append(f"rb{bit} sb{bit} selb{bit} 10k")
     return "\n".join(lines)
@@ -46,7 +55,7 @@ def code_drive():
 
 SCHMITT_DECK = """\
 * supply, and the input through 5 Mohm into a small node capacitance
-vsup vdd 0 {{vdd}}
+vsup vdd 0 {{supply}}
 vin src 0 0.3
 rsrc src in 5meg
 cin in 0 0.2p
@@ -86,18 +95,15 @@ echo "vth_rise_at_{temp} = $vth_rise"
 echo "vth_fall_at_{temp} = $&fall"
 """
 
-CHAIN_DECK = """\
-.param code={start} vth=1.2
-vsup vdd 0 {{vdd}}
-{drive}
+MIRROR_DECK = """\
+vsup vdd 0 {{supply}}
 vblank_n blank_n vdd 0
 vpre pre 0 0
 vpre_n pre_n vdd 0
 
-* DAC and mirror, with out held at VTH+ through an ammeter, as at a trip
-xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
-vis s dac_s 0
-vid d dac_d 0
+* mirror and bias, s and d sunk by sources, out held at VTH+ through an ammeter
+isense s 0 1n
+idump d 0 1n
 xmir vdd 0 s d mir_out vb mirror
 xbias vb s blank_n pre pre_n okv vdd 0 bias
 vio mir_out held 0
@@ -113,34 +119,66 @@ xload load_top 0 rload
 .endc
 """
 
-# At each temperature the chain runs first at the start code, and then at the
-# code whose output current comes nearest the load current at VTH+, so that s
-# and the mirror sit at the bias of a trip.
-CHAIN_STEP = """
-* chain at {temp} degC
+# The sink on s starts at the load current over 32, takes one step to the
+# load current over the output current, and then secant steps, so that out
+# carries the load current at VTH+ as at a trip. Shell variables carry the
+# sink from one operating point to the next, because each op opens a plot of
+# its own.
+MIRROR_STEP = """
+* mirror at {temp} degC
 alterparam vth = {vth}
-alterparam code = {start}
 reset
 option temp = {temp}
+set sink = {guess:.6e}
+alter isense = $sink
+alter idump = $sink
 op
-echo "chain_start_is_at_{temp} = $&vis#branch"
-let code = floor({units_start} * vil#branch / vio#branch - {fixed} + 0.5)
-if code < 0
-  let code = 0
-end
-if code > 31
-  let code = 31
-end
-set code = "$&code"
-alterparam code = $code
+set last_sink = "$sink"
+set last_out = "$&vio#branch"
+let sink = $sink * vil#branch / vio#branch
+set sink = "$&sink"
+{iterations}alter isense = $sink
+alter idump = $sink
+op
+echo "mirror_sink_at_{temp} = $sink"
+echo "mirror_iout_at_{temp} = $&vio#branch"
+echo "mirror_iload_at_{temp} = $&vil#branch"
+echo "mirror_s_at_{temp} = $&v(s)"
+echo "mirror_vb_at_{temp} = $&v(vb)"
+"""
+
+MIRROR_ITERATION = """alter isense = $sink
+alter idump = $sink
+op
+let sink = $sink + (vil#branch - vio#branch) * ($sink - $last_sink) / (vio#branch - $last_out)
+set last_sink = "$sink"
+set last_out = "$&vio#branch"
+set sink = "$&sink"
+"""
+
+DAC_DECK = """\
+vsup vdd 0 {{supply}}
+{drive}
+
+* s and d held at the bias of s at a trip, through ammeters
+vbias bias 0 1.6
+vis bias dac_s 0
+vid bias dac_d 0
+xdac dac_s dac_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd 0 leak_dac
+
+.control
+{steps}
+.endc
+"""
+
+DAC_STEP = """
+* code {code} at {temp} degC
+alterparam code = {code}
 reset
 option temp = {temp}
+alter vbias = {bias:.6f}
 op
-echo "chain_code_at_{temp} = $code"
-echo "chain_is_at_{temp} = $&vis#branch"
-echo "chain_iout_at_{temp} = $&vio#branch"
-echo "chain_iload_at_{temp} = $&vil#branch"
-echo "chain_s_at_{temp} = $&v(s)"
+echo "dac_is_at_{temp}_code{code} = $&vis#branch"
 """
 
 SWEEP_DECK = """\
@@ -225,61 +263,104 @@ def need(values, name, log):
 
 # Block runs
 
+def supply_tag(supply):
+    return f"{supply:.1f}".replace(".", "v")
+
+
 def schmitt_runs(folder, temperatures, supply):
+    name = f"schmitt_{supply_tag(supply)}"
     steps = "".join(SCHMITT_STEP.format(temp=t, low=SCHMITT_RANGE_V[0], high=SCHMITT_RANGE_V[1], half=supply / 2)
                     for t in temperatures)
-    text = spice.deck("Gunlek model: Schmitt thresholds over temperature", SCHMITT_DECK.format(steps=steps))
-    log = run(folder, "schmitt", text)
+    text = spice.deck(f"Gunlek model: Schmitt thresholds over temperature, vdd {supply:g} V",
+                      SCHMITT_DECK.format(steps=steps), params={"supply": supply})
+    log = run(folder, name, text)
     if "schmitt: FAILED" in log:
-        raise BenchError("schmitt.sp: a threshold was not found")
-    values = values_of(folder, "schmitt")
-    rise = [need(values, f"vth_rise_at_{t}", "schmitt.log") for t in temperatures]
-    fall = [need(values, f"vth_fall_at_{t}", "schmitt.log") for t in temperatures]
+        raise BenchError(f"{name}.sp: a threshold was not found")
+    values = values_of(folder, name)
+    rise = [need(values, f"vth_rise_at_{t}", f"{name}.log") for t in temperatures]
+    fall = [need(values, f"vth_fall_at_{t}", f"{name}.log") for t in temperatures]
     if not all(0 < low < high for low, high in zip(fall, rise)):
-        raise BenchError("schmitt.log: a threshold is missing or VTH- is not below VTH+")
+        raise BenchError(f"{name}.log: a threshold is missing or VTH- is not below VTH+")
     return rise, fall
 
 
-def chain_runs(folder, temperatures, thresholds):
-    steps = "".join(CHAIN_STEP.format(temp=t, start=START_CODE, units_start=START_CODE + trips.FIXED_UNITS,
-                                      vth=vth, fixed=trips.FIXED_UNITS)
+def mirror_runs(folder, temperatures, thresholds, supply):
+    """Gain, load and the bias of s with out at VTH+ and the load current through it."""
+    name = f"mirror_{supply_tag(supply)}"
+    steps = "".join(MIRROR_STEP.format(temp=t, vth=vth, guess=vth / (trips.NOMINAL_GAIN * LOAD_GUESS_OHM),
+                                       iterations=MIRROR_ITERATION * MIRROR_ITERATIONS)
                     for t, vth in zip(temperatures, thresholds))
-    text = spice.deck("Gunlek model: sense chain over temperature",
-                      CHAIN_DECK.format(start=START_CODE, drive=code_drive(), steps=steps))
-    run(folder, "chain", text)
-    values = values_of(folder, "chain")
+    text = spice.deck(f"Gunlek model: mirror and load at the trip current, vdd {supply:g} V",
+                      MIRROR_DECK.format(steps=steps), params={"supply": supply, "vth": thresholds[0]})
+    run(folder, name, text)
+    values = values_of(folder, name)
     rows = []
     for t, vth in zip(temperatures, thresholds):
-        code = int(round(need(values, f"chain_code_at_{t}", "chain.log")))
-        sense = need(values, f"chain_is_at_{t}", "chain.log")
-        output = need(values, f"chain_iout_at_{t}", "chain.log")
-        load = need(values, f"chain_iload_at_{t}", "chain.log")
-        if not (sense > 0 and output > 0 and load > 0):
-            raise BenchError(f"chain.log: at {t} degC the chain carries no forward current")
-        start = need(values, f"chain_start_is_at_{t}", "chain.log")
-        rows.append({"temp_c": t, "code": code, "unit_a": sense / (code + trips.FIXED_UNITS),
-                     "unit_start_code_a": start / (START_CODE + trips.FIXED_UNITS),
-                     "gain": output / sense, "load_ohm": vth / load,
-                     "s_v": need(values, f"chain_s_at_{t}", "chain.log")})
+        sink = need(values, f"mirror_sink_at_{t}", f"{name}.log")
+        output = need(values, f"mirror_iout_at_{t}", f"{name}.log")
+        load = need(values, f"mirror_iload_at_{t}", f"{name}.log")
+        if not (sink > 0 and output > 0 and load > 0):
+            raise BenchError(f"{name}.log: at {t} degC the mirror carries no forward current")
+        if abs(output / load - 1) > MIRROR_MATCH:
+            raise BenchError(f"{name}.log: at {t} degC the output current is {output / load:.4f} times the load's")
+        rows.append({"temp_c": t, "supply_v": supply, "sense_a": sink, "output_a": output, "gain": output / sink,
+                     "load_ohm": vth / load, "s_v": need(values, f"mirror_s_at_{t}", f"{name}.log"),
+                     "vb_v": need(values, f"mirror_vb_at_{t}", f"{name}.log")})
     return rows
 
 
-def fit(temperatures, chain, rise, fall):
+def dac_runs(folder, temperatures, biases, supply):
+    """Unit and switch currents with s and d held at the bias of s at a trip."""
+    name = f"dac_{supply_tag(supply)}"
+    steps = "".join(DAC_STEP.format(temp=t, code=code, bias=bias)
+                    for t, bias in zip(temperatures, biases) for code in DAC_CODES)
+    text = spice.deck(f"Gunlek model: unit and switch leakage over temperature, vdd {supply:g} V",
+                      DAC_DECK.format(drive=code_drive("supply"), steps=steps), params={"supply": supply, "code": 0})
+    run(folder, name, text)
+    values = values_of(folder, name)
+    rows = []
+    for t in temperatures:
+        currents = [need(values, f"dac_is_at_{t}_code{code}", f"{name}.log") for code in DAC_CODES]
+        try:
+            rows.append({"temp_c": t, "supply_v": supply, **trips.fit_dac(DAC_CODES, currents)})
+        except trips.TripError as error:
+            raise BenchError(f"{name}.log: at {t} degC {error}")
+    return rows
+
+
+def block_runs(folder, temperatures, supply):
+    """Every block quantity at one supply over temperature, one row a temperature."""
+    rise, fall = schmitt_runs(folder, temperatures, supply)
+    mirror = mirror_runs(folder, temperatures, rise, supply)
+    dac = dac_runs(folder, temperatures, [row["s_v"] for row in mirror], supply)
+    return [{**held, **leaking, "vth_rise_v": r, "vth_fall_v": f}
+            for held, leaking, r, f in zip(mirror, dac, rise, fall)]
+
+
+def fit(rows, supply):
     """The model's parameters from the block runs."""
+    temperatures = [row["temp_c"] for row in rows]
+    supplies = [row["supply_v"] for row in rows]
+
+    def column(name):
+        return [row[name] for row in rows]
+
     try:
-        unit = [row["unit_a"] for row in chain]
-        fitted = {"leakage": leakage.fit_unit_current(temperatures, unit),
-                  "leakage_start_code": leakage.fit_unit_current(temperatures,
-                                                                 [row["unit_start_code_a"] for row in chain]),
-                  "gain": trips.fit_smooth(temperatures, [row["gain"] for row in chain]),
-                  "load": trips.fit_smooth(temperatures, [row["load_ohm"] for row in chain], logarithmic=True),
-                  "vth_rise": trips.fit_smooth(temperatures, rise),
-                  "vth_fall": trips.fit_smooth(temperatures, fall)}
-        points = [temperatures.index(t) for t in FIT_POINTS_C]
-        fitted["single_activation"] = leakage.fit_single_activation(FIT_POINTS_C, [unit[i] for i in points])
-    except (leakage.FitError, trips.TripError, ValueError) as error:
+        gain, junctions = trips.fit_gain(temperatures, supplies, column("sense_a"), column("output_a"),
+                                         column("unit_a"))
+        fitted = {"leakage": leakage.fit_unit_current(temperatures, supplies, column("unit_a")),
+                  "switch": trips.fit_smooth(temperatures, supplies, column("switch_a"), logarithmic=True,
+                                             name="the switch leakage"),
+                  "switch_off": trips.fit_smooth(temperatures, supplies, column("off_a"), signed=True),
+                  "gain": gain, "junctions": junctions,
+                  "load": trips.fit_smooth(temperatures, supplies, column("load_ohm"), logarithmic=True),
+                  "vth_rise": trips.fit_smooth(temperatures, supplies, column("vth_rise_v")),
+                  "vth_fall": trips.fit_smooth(temperatures, supplies, column("vth_fall_v"))}
+        points = {row["temp_c"]: row["unit_a"] for row in rows if row["supply_v"] == supply}
+        fitted["single_activation"] = leakage.fit_single_activation(FIT_POINTS_C, [points[t] for t in FIT_POINTS_C])
+    except (leakage.FitError, trips.TripError, ValueError, KeyError) as error:
         raise BenchError(f"the fit failed: {error}")
-    fitted["block_runs"] = [{**row, "vth_rise_v": r, "vth_fall_v": f} for row, r, f in zip(chain, rise, fall)]
+    fitted["block_runs"] = rows
     return fitted
 
 
@@ -287,8 +368,13 @@ def single_activation_error(fitted):
     """Trip of code 0 with one activation energy, minus the JUNCAP2 form's."""
     die = trips.Die(fitted)
     single = trips.Die(fitted)
-    single.unit_current = lambda t: leakage.single_activation_current(t, fitted["single_activation"])
+    single.unit_current = lambda t, supply_v=None: leakage.single_activation_current(t, fitted["single_activation"])
     return single.trip(0) - die.trip(0)
+
+
+def netlist_source(netlist):
+    missing = spice.missing_extractions(netlist)
+    return f"schematic of {', '.join(missing)}" if missing else "extracted core"
 
 
 # Transistor runs
@@ -358,19 +444,19 @@ def main(arguments):
 
     try:
         if options.blocks_only:
-            rise, fall = schmitt_runs(folder, [150], supply)
-            chain = chain_runs(folder, [150], rise)[0]
-            print_figures({"unit_current_150_pa": 1e12 * chain["unit_a"], "gain_150": chain["gain"],
-                           "load_150_mohm": 1e-6 * chain["load_ohm"], "vth_rise_150_v": rise[0],
-                           "vth_fall_150_v": fall[0], "chain_code_150": chain["code"]})
+            row = block_runs(folder, [150], supply)[0]
+            print_figures({"unit_current_150_pa": 1e12 * row["unit_a"], "switch_current_150_pa": 1e12 * row["switch_a"],
+                           "gain_150": row["gain"], "load_150_mohm": 1e-6 * row["load_ohm"],
+                           "vth_rise_150_v": row["vth_rise_v"], "vth_fall_150_v": row["vth_fall_v"],
+                           "s_150_v": row["s_v"]})
             return 0
 
-        # Fit the model to the block runs
-        rise, fall = schmitt_runs(folder, GRID_C, supply)
-        chain = chain_runs(folder, GRID_C, rise)
-        fitted = fit(GRID_C, chain, rise, fall)
-        fitted["corner"] = os.environ.get("SIGNOFF_CORNER", "unknown")
-        fitted["vdd_v"] = supply
+        # Fit the model to the block runs at every supply
+        supplies = sorted(set(SUPPLIES_V) | {supply})
+        rows = [row for level in supplies for row in block_runs(folder, GRID_C, level)]
+        fitted = fit(rows, supply)
+        fitted.update(corner=os.environ.get("SIGNOFF_CORNER", "unknown"), vdd_v=supply, supplies_v=supplies,
+                      netlist=netlist_source(os.environ["SIGNOFF_NETLIST"]))
         die = trips.Die(fitted)
         rising = die.trips()
         falling = die.trips(rising=False)
@@ -378,6 +464,7 @@ def main(arguments):
         if code is None:
             raise BenchError("the model finds no code whose rising trip lies above 150 degC")
         single_error = single_activation_error(fitted)
+        ends = {end: die.trip(code, supply_v=end) for end in (min(SUPPLIES_V), max(SUPPLIES_V))}
 
         # Compare with the transistors
         measured = code_sweeps(folder)
@@ -404,22 +491,33 @@ def main(arguments):
     figures.update({
         "trim_code": code, "trim_trip_c": rising[code], "release_model_trim_c": falling[code],
         "hyst_model_trim_c": rising[code] - falling[code],
+    })
+    for end, trip in ends.items():
+        figures[f"trim_trip_{supply_tag(end)}_c"] = trip
+    figures.update({
         "unit_diffusion_150_pa": 1e12 * fitted["leakage"]["diffusion_a"],
         "unit_generation_150_pa": 1e12 * fitted["leakage"]["generation_a"],
         "unit_area_bandgap_v": fitted["leakage"]["area_bandgap_v"],
         "unit_generation_bandgap_v": fitted["leakage"]["generation_bandgap_v"],
+        "unit_generation_supply": fitted["leakage"]["generation_supply"],
         "unit_fit_residual_pct": fitted["leakage"]["residual_pct"],
-        "unit_fit_code8_residual_pct": fitted["leakage_start_code"]["residual_pct"],
-        "unit_fit_code8_generation_bandgap_v": fitted["leakage_start_code"]["generation_bandgap_v"],
+        "dac_fit_residual_pct": max(row["dac_residual_pct"] for row in rows),
+        "switch_150_pa": float(1e12 * die.switch_current(150.0)),
+        "switch_supply_ln_per_v": fitted["switch"]["supply"] / leakage.SUPPLY_SCALE_V,
+        "switch_fit_residual_pct": fitted["switch"]["residual_pct"],
+        "switch_off_150_pa": float(1e12 * die.off_current(150.0)),
+        "switch_off_fit_residual_pct": fitted["switch_off"]["residual_pct"],
         "single_ea_ev": fitted["single_activation"]["activation_ev"],
         "single_ea_error_code0_c": single_error,
         "gain_150": float(die.gain(150.0)),
+        "junctions_k": float(die.junctions()),
         "gain_fit_residual_pct": fitted["gain"]["residual_pct"],
         "load_150_mohm": float(1e-6 * die.load(150.0)),
         "load_fit_residual_pct": fitted["load"]["residual_pct"],
         "vth_rise_150_v": float(die.threshold(150.0)),
         "vth_fall_150_v": float(die.threshold(150.0, rising=False)),
         "vth_fit_residual_pct": max(fitted["vth_rise"]["residual_pct"], fitted["vth_fall"]["residual_pct"]),
+        "s_trip_150_v": next(row["s_v"] for row in rows if row["temp_c"] == 150 and row["supply_v"] == supply),
     })
     figures.update(chatter)
     print_figures(figures)

@@ -14,7 +14,9 @@ code whose rising trip lies above 150 degC, or - where no code does. TRIPn is
 the rising trip of code n in milli-degC, as an integer. Each die carries the
 corner's fitted blocks, the mismatch of the mirror, the load and the Schmitt
 trigger from model/params/spread.json, and a die-level leakage factor whose
-spread is an estimate from a published offset (model/population.py).
+spread is an estimate from a published offset (model/population.py). Its
+trips are those at its own supply, drawn uniformly from 3.0 to 3.6 V, at which
+it is trimmed.
 """
 
 import argparse
@@ -36,13 +38,13 @@ def expected_code(millidegrees):
 def write(path, corner, count, seed):
     params = parameters.load_corner(corner)
     covariance = population.load_spread()
-    chain = population.Chain(params)
-    leak, mismatch = population.draw(count, seed, covariance)
-    rise_offset, _ = population.offsets(leak, mismatch)
-    table = chain.trips(rise_offset)
+    population.check_chain(params)
+    leak, mismatch, supply = population.draw(count, seed, covariance)
+    table = population.trip_table(population.dies(params, leak, mismatch), supply[:, None])
+    low, high = population.SUPPLY_RANGE_V
     with open(path, "w") as handle:
-        handle.write(f"# gunlek model dies: corner {corner}, {count} dies, seed {seed}, "
-                     f"{parameters.path_of(corner)} and {population.SPREAD_FILE}\n")
+        handle.write(f"# gunlek model dies: corner {corner}, {count} dies, seed {seed}, each at a supply drawn "
+                     f"from {low:.1f} to {high:.1f} V, {parameters.path_of(corner)} and {population.SPREAD_FILE}\n")
         handle.write("# index code " + " ".join(f"trip{code}_mc" for code in trips.CODES) + "\n")
         for index, row in enumerate(table):
             millidegrees = [int(value) for value in np.rint(row * 1000)]

@@ -10,20 +10,26 @@ KELVIN = 273.15
 # Reference of the fitted currents, so that each term is its share at 150 degC
 REFERENCE_C = 150.0
 
+# Supply terms are linear in y = (vdd - 3.3) / 0.3
+SUPPLY_REFERENCE_V = 3.3
+SUPPLY_SCALE_V = 0.3
+
 # Bandgap of the hv NMOS area junction (PHIGBOT of the kit's PSP model card)
 AREA_BANDGAP_V = 1.1984
 
 # Range of the fitted bandgap of the generation and tunnelling term
 GENERATION_BANDGAP_RANGE_V = (0.2, 1.6)
 
-# Largest relative residual that a fit may leave at any block run. The block
-# runs step from code to code to sit at the bias of a trip, and the bias of s
-# moves the units' generation current by about 2 % between them.
-FIT_TOLERANCE = 0.04
+# Largest relative residual that a fit may leave at any block run
+FIT_TOLERANCE = 0.01
 
 
 class FitError(Exception):
     pass
+
+
+def supply_offset(supply_v):
+    return (np.asarray(supply_v, dtype=float) - SUPPLY_REFERENCE_V) / SUPPLY_SCALE_V
 
 
 def bandgap(phig, temperature_k):
@@ -44,37 +50,43 @@ def ftd(temperature_c, phig, reference_c=REFERENCE_C):
     return (temperature / reference) ** 1.5 * np.exp(exponent)
 
 
-def unit_current(temperature_c, params):
-    """I_u(T) = I_diff ftd(T, Eg_area)^2 + I_gen ftd(T, Eg_gen), in A."""
+def unit_current(temperature_c, params, supply_v=SUPPLY_REFERENCE_V):
+    """I_u(T, vdd) = I_diff ftd(T, Eg_area)^2 + I_gen (1 + gamma y) ftd(T, Eg_gen), in A."""
     diffusion = params["diffusion_a"] * ftd(temperature_c, params["area_bandgap_v"]) ** 2
-    generation = params["generation_a"] * ftd(temperature_c, params["generation_bandgap_v"])
+    generation = (params["generation_a"] * (1 + params["generation_supply"] * supply_offset(supply_v))
+                  * ftd(temperature_c, params["generation_bandgap_v"]))
     return diffusion + generation
 
 
-def _linear_fit(temperatures, currents, generation_bandgap):
-    """Both currents for one generation bandgap, least squares on relative error."""
-    basis = np.column_stack([ftd(temperatures, AREA_BANDGAP_V) ** 2, ftd(temperatures, generation_bandgap)])
+def _linear_fit(temperatures, offsets, currents, generation_bandgap):
+    """I_diff, I_gen and gamma I_gen for one generation bandgap, least squares on relative error."""
+    generation = ftd(temperatures, generation_bandgap)
+    basis = np.column_stack([ftd(temperatures, AREA_BANDGAP_V) ** 2, generation, offsets * generation])
     weights = 1.0 / currents
     coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], currents * weights, rcond=None)
-    residual = np.log(basis @ coefficients / currents) if np.all(basis @ coefficients > 0) else None
+    fitted = basis @ coefficients
+    residual = np.log(fitted / currents) if np.all(fitted > 0) else None
     return coefficients, residual
 
 
-def fit_unit_current(temperatures_c, currents_a):
-    """Fit I_diff, I_gen and the generation bandgap to unit currents over temperature.
+def fit_unit_current(temperatures_c, supplies_v, currents_a):
+    """Fit I_diff, I_gen, gamma and the generation bandgap to unit currents over temperature and supply.
 
-    The two currents enter linearly, so each trial bandgap gets its own linear
+    The currents enter linearly, so each trial bandgap gets its own linear
     least-squares fit, and the bandgap is searched on a grid and then refined.
     """
     temperatures = np.asarray(temperatures_c, dtype=float)
+    offsets = supply_offset(supplies_v)
     currents = np.asarray(currents_a, dtype=float)
-    if temperatures.shape != currents.shape or temperatures.size < 4:
-        raise FitError(f"the leakage fit needs four block runs or more, got {temperatures.size}")
+    if temperatures.shape != currents.shape or offsets.shape != currents.shape or temperatures.size < 5:
+        raise FitError(f"the leakage fit needs five block runs or more, got {temperatures.size}")
+    if np.unique(offsets).size < 2:
+        raise FitError("the leakage fit needs block runs at two supplies or more")
     if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
         raise FitError("the leakage fit needs finite, positive unit currents")
 
     def cost(bandgap_v):
-        _, residual = _linear_fit(temperatures, currents, bandgap_v)
+        _, residual = _linear_fit(temperatures, offsets, currents, bandgap_v)
         return math.inf if residual is None else float(np.sum(residual ** 2))
 
     # Scan the bandgap, then narrow the best step by golden sections
@@ -96,13 +108,14 @@ def fit_unit_current(temperatures_c, currents_a):
     generation_bandgap = 0.5 * (left + right)
 
     # Check the result
-    coefficients, residual = _linear_fit(temperatures, currents, generation_bandgap)
-    if residual is None or np.any(coefficients <= 0):
+    coefficients, residual = _linear_fit(temperatures, offsets, currents, generation_bandgap)
+    if residual is None or np.any(coefficients[:2] <= 0):
         raise FitError(f"the leakage fit gives a term of the wrong sign ({coefficients[0]:.3g} A, {coefficients[1]:.3g} A)")
     worst = float(np.max(np.abs(residual)))
     if worst > FIT_TOLERANCE:
         raise FitError(f"the leakage fit leaves {100 * worst:.2f} % at a block run, above {100 * FIT_TOLERANCE:g} %")
     return {"diffusion_a": float(coefficients[0]), "generation_a": float(coefficients[1]),
+            "generation_supply": float(coefficients[2] / coefficients[1]),
             "area_bandgap_v": AREA_BANDGAP_V, "generation_bandgap_v": float(generation_bandgap),
             "residual_pct": float(100 * worst)}
 

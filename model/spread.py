@@ -66,6 +66,9 @@ def main(arguments=None):
         covariance = population.load_spread()
         for corner in CORNERS:
             params = parameters.load_corner(corner)
+            print(f"population {corner}: parameters from the {params.get('netlist', 'unknown netlist')}, "
+                  f"dies trimmed at 150 degC at a supply drawn from {population.SUPPLY_RANGE_V[0]:.1f} to "
+                  f"{population.SUPPLY_RANGE_V[1]:.1f} V; suffixes _3v0 and _3v6 give their trips at the ends")
             figures = population.residual(params, covariance, DIES, SEED)
             for name, value in figures.items():
                 text = f"{value:.4g}" if isinstance(value, float) else str(value)
@@ -77,7 +80,7 @@ def main(arguments=None):
                           f"trims outside +-{window:g} degC")
                 else:
                     print(f"population {corner}: leakage_range_{window:g}_c = {found[0]:.3f} to {found[1]:.3f} "
-                          "times the typical die's, without mismatch")
+                          f"times the typical die's at {params['vdd_v']:g} V, without mismatch")
     except (population.PopulationError, parameters.ParamsError, measure.MeasureError) as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1

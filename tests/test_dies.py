@@ -1,10 +1,14 @@
 """Tests of the reader of the model's dies."""
 
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "logic"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
 import dies  # noqa: E402
 
 
@@ -55,6 +59,48 @@ class ReadDies(unittest.TestCase):
     def test_empty_file_fails(self):
         with self.assertRaises(dies.DiesError):
             dies.read_dies("# corner tt\n", 1)
+
+
+class ModelDies(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def draw(self, corner, count, name="dies.txt"):
+        path = os.path.join(self.folder, name)
+        result = subprocess.run([sys.executable, "-m", "model.dies", "--corner", corner, "--dies", str(count),
+                                 "--seed", "1", "--out", path], cwd=ROOT, capture_output=True, text=True)
+        return result, path
+
+    def test_model_dies_at_drawn_supplies_read_back(self):
+        print("dies tests: reading dies that the model drew over the supply range")
+        result, path = self.draw("tt", 40)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn("each at a supply drawn from 3.0 to 3.6 V", text.splitlines()[0])
+        table = dies.read_dies(text, 40)
+        for code, trips in table:
+            above = [number for number, trip in enumerate(trips) if trip > 150000]
+            self.assertEqual(code, max(above) if above else None)
+
+    def test_same_seed_gives_the_same_dies(self):
+        first, first_path = self.draw("slow", 20, "first.txt")
+        second, second_path = self.draw("slow", 20, "second.txt")
+        self.assertEqual(first.returncode, 0, first.stderr)
+        self.assertEqual(second.returncode, 0, second.stderr)
+        with open(first_path) as one, open(second_path) as other:
+            self.assertEqual(one.read(), other.read())
+
+    def test_model_dies_cut_short_fail(self):
+        result, path = self.draw("fast", 10)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(path) as handle:
+            text = handle.read()
+        with self.assertRaises(dies.DiesError):
+            dies.read_dies(text[:len(text) // 2], 10)
 
 
 if __name__ == "__main__":

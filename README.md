@@ -183,7 +183,7 @@ CI runs `.ci/run`, which installs its system packages, runs `make test`, then `m
 
 ## Model
 
-The Python model in `model/` (numpy) predicts the rising trip of every code from block runs at the same corner. The unit leakage has the JUNCAP2 form, a diffusion term in ftd² and a generation and tunnelling term in ftd, and the mirror gain G, the load R_L and the Schmitt thresholds VTH+ and VTH- are quadratics in temperature. Code n trips where (2 + n) I_u(T) G(T) R_L(T) = VTH+(T) and releases where the same product falls to VTH-(T). The `model` bench of `signoff/gunlek.toml` runs the block runs, fits the model and compares it with code sweeps on transistors (row model_agreement). Its parameters at each corner are committed in `model/params/`, and you can draw dies from the model's population for a testbench:
+The Python model in `model/` (numpy) predicts the rising trip of every code at any vdd from 3.0 to 3.6 V from block runs at the same corner. The DAC sinks I_s = (2 + n) I_u − (5 + 2 g(n)) I_sw − I_off at code n with g(n) groups on s, where I_u is a unit's leakage in the JUNCAP2 form, I_sw the leakage of one switch terminal on s and I_off that of the five switches that are off. The mirror passes I_out = G I_s + K I_u to out, K I_u being its own junctions' share, and code n trips where I_out R_L = VTH+ and releases where it falls to VTH−. G, ln R_L, VTH+, VTH−, ln I_sw and I_off are quadratics in temperature with a linear term in vdd, and the generation term of I_u is linear in vdd. The `model` bench of `signoff/gunlek.toml` runs the block runs at 3.0, 3.3 and 3.6 V, fits the model and compares it with code sweeps on transistors (row model_agreement). Its parameters at each corner are committed in `model/params/`, and you can draw dies from the model's population, each trimmed at a supply drawn from 3.0 to 3.6 V, for a testbench:
 
     python3 -m model.dies --corner tt --dies 1000 --seed 1 --out build/dies.tt.txt
 
