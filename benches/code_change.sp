@@ -35,6 +35,9 @@ rcode1 drive1 code_n1 10k
 rcode0 drive0 code_n0 10k
 rtrial trial_rst 0 10k
 
+* start-up block settled
+.include "$ROOT/benches/settled.cir"
+
 * start with the flag low, as the search leaves it
 .ic v(flag)=0 v(xdut.xschmitt.tripn)={vdd} v(xdut.xschmitt.trip)=0 v(xdut.xschmitt.cmp)={vdd}
 

@@ -24,9 +24,10 @@ vsupply vdd_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .control
 save flag vdd
 
-* find the rising trip at the code and run the die above it. The sweep starts
-* at 95 degC, because code 31 trips near 131 degC at the slow corner.
-if above_trip gt 0
+* find the rising trip at the code and run the die above it, or below it
+* where negative. The sweep starts at 95 degC, because code 31 trips near
+* 128 degC at the slow corner.
+if above_trip ne 0
   dc temp 95 210 0.25
   let last = length(v(flag)) - 1
   if last lt 460

@@ -12,7 +12,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
                    r"Unable to open input file|failed to load|meas.* failed!", re.M)
 
 # The drawn core, which the benches must simulate as extracted
-DRAWN = ("leak_dac", "mirror")
+DRAWN = ("leak_dac", "mirror", "bias")
 
 
 class RunError(measure.MeasureError):

@@ -10,6 +10,9 @@ vsupply vdd_source 0 pwl(0 3.6 100u 3.6 110u 3.0)
 .param code=7
 .include "$ROOT/benches/code_drive.cir"
 
+* start-up block settled
+.include "$ROOT/benches/settled.cir"
+
 * start with the flag low, as power-up blanking leaves it
 * At 140 degC the Schmitt input sits between the two thresholds, and the
 * operating point can otherwise settle with the flag high.

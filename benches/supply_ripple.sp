@@ -18,6 +18,9 @@ vsupply vdd_source 0 dc {low_v} pulse({low_v} {3.3 + ripple_v/2} 100u 1u 1u {0.5
 .param above_trip_c=5
 .csparam above_trip = {above_trip_c}
 
+* start-up block settled
+.include "$ROOT/benches/settled.cir"
+
 * start with the flag high above the trip and low below it
 .ic v(flag)={above_trip_c > 0 ? low_v : 0} v(xdut.xschmitt.tripn)={above_trip_c > 0 ? 0 : low_v}
 + v(xdut.xschmitt.trip)={above_trip_c > 0 ? low_v : 0} v(xdut.xschmitt.cmp)={above_trip_c > 0 ? 0 : low_v}

@@ -10,6 +10,9 @@ vsupply vdd_source 0 pwl(0 3.0 100u 3.0 110u {3.0 + step_v})
 .param code=7
 .include "$ROOT/benches/code_drive.cir"
 
+* start-up block settled
+.include "$ROOT/benches/settled.cir"
+
 * start with the flag low, as power-up blanking leaves it
 * At 140 degC the Schmitt input sits between the two thresholds, and the
 * operating point can otherwise settle with the flag high.
@@ -17,8 +20,7 @@ vsupply vdd_source 0 pwl(0 3.0 100u 3.0 110u {3.0 + step_v})
 
 .control
 save flag xdut.out vdd xdut.vb
-* Hold the time step to 50 ns. With 1 us steps the transient often stops on
-* a too-small time step at the blanking edges that follow the step.
+* The largest step stays at the 50 ns with which the row was first met.
 tran 50n 2m
 * the bias must hold its operating point up to the step
 meas tran vb_start find v(xdut.vb) at=0

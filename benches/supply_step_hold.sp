@@ -16,6 +16,9 @@ vsupply vdd_source 0 dc {start_v} pwl(0 {start_v} 100u {start_v} 110u {start_v +
 .param above_trip_c=0
 .csparam above_trip = {above_trip_c}
 
+* start-up block settled
+.include "$ROOT/benches/settled.cir"
+
 * start with the flag high, as a die above its trip holds it
 .ic v(flag)={start_v} v(xdut.xschmitt.tripn)=0 v(xdut.xschmitt.trip)={start_v}
 + v(xdut.xschmitt.cmp)=0

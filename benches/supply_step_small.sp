@@ -16,6 +16,9 @@ vsupply vdd_source 0 dc 3.0 pwl(0 3.0 100u 3.0 110u {3.0 + step_v})
 .param below_trip_c=1
 .csparam below_trip = {below_trip_c}
 
+* start-up block settled
+.include "$ROOT/benches/settled.cir"
+
 * start with the flag low, as below its trip
 .ic v(flag)=0 v(xdut.xschmitt.tripn)=3.0 v(xdut.xschmitt.trip)=0 v(xdut.xschmitt.cmp)=3.0
 

@@ -87,29 +87,32 @@ class ExtractedCore(unittest.TestCase):
             handle.write(text)
         return path
 
-    def test_both_extracted(self):
+    def test_all_extracted(self):
         path = self.netlist("* leak_dac, extracted by the project\n* leak_dac\n.subckt leak_dac s d\n.ends\n"
-                            "* mirror, extracted by Magic\n* mirror\n.subckt mirror vdd s\n.ends\n")
+                            "* mirror, extracted by Magic\n* mirror\n.subckt mirror vdd s\n.ends\n"
+                            "* bias, extracted by Magic\n* bias\n.subckt bias vb s\n.ends\n")
         self.assertEqual(spice.missing_extractions(path), [])
 
     def test_schematic_mirror_is_missing(self):
         path = self.netlist("* leak_dac, extracted by the project\n* leak_dac\n.subckt leak_dac s d\n.ends\n"
-                            "* mirror\n.subckt mirror vdd s\n.ends\n")
+                            "* mirror\n.subckt mirror vdd s\n.ends\n"
+                            "* bias, extracted by Magic\n* bias\n.subckt bias vb s\n.ends\n")
         self.assertEqual(spice.missing_extractions(path), ["mirror"])
 
     def test_absent_cells_are_missing(self):
         path = self.netlist("* rload\n.subckt rload out vss\n.ends\n")
-        self.assertEqual(spice.missing_extractions(path), ["leak_dac", "mirror"])
+        self.assertEqual(spice.missing_extractions(path), ["leak_dac", "mirror", "bias"])
 
     def test_problem_names_the_bench_and_cells(self):
         path = self.netlist("* rload\n.subckt rload out vss\n.ends\n")
         problem = spice.core_problem("trim", path)
-        self.assertTrue(problem.startswith(f"trim: the extracted netlist of leak_dac, mirror is missing from {path}"))
+        self.assertTrue(problem.startswith(f"trim: the extracted netlist of leak_dac, mirror, bias is missing from {path}"))
         self.assertIn("run make extract", problem)
 
     def test_no_problem_when_extracted(self):
         path = self.netlist("* leak_dac, extracted by the project\n* leak_dac\n.subckt leak_dac s d\n.ends\n"
-                            "* mirror, extracted by Magic\n* mirror\n.subckt mirror vdd s\n.ends\n")
+                            "* mirror, extracted by Magic\n* mirror\n.subckt mirror vdd s\n.ends\n"
+                            "* bias, extracted by Magic\n* bias\n.subckt bias vb s\n.ends\n")
         self.assertIsNone(spice.core_problem("idd", path))
 
     def test_unreadable_netlist_is_a_problem(self):
