@@ -4,9 +4,9 @@
 * held on 2 pF to vss. A supply step reaches it only through a few
 * femtofarads, and its settled value follows vdd by 24 to 47 mV over 3.0 to
 * 3.6 V, slowly. From vss it would take seconds to settle at 125 degC, so at
-* power-up pre drives vb to the level of a short stack, at or above the
-* settled vb from 125 to 175 degC, and vb then creeps down to it at the
-* leakage current over 2 pF.
+* power-up pre drives vb to the level of a short stack, above the settled vb
+* up to 175 degC, and vb then creeps down to it at the leakage current over
+* 2 pF.
 *
 * While blank is high, a wide follower from vdd lifts s about 0.1 V above
 * the level that the sense cascode holds. The cascode is then off, and once
@@ -28,14 +28,14 @@ xa3 a2 a2 a3 vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xa4 a3 a3 vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Loss of the bias
-* A half copy of the source pulls lost up and a copy of the stack's bottom
+* A quarter copy of the source pulls lost up and a copy of the stack's bottom
 * diode pulls it down. Settled, the stack carries the whole source current
-* and lost sits at vss. Once vb lies more than about 0.13 V below its level,
+* and lost sits at vss. Once vb lies more than about 0.26 V below its level,
 * after a dip of vdd has drained it or a slow ramp has cut the precharge
-* short, the stack carries less than half and lost rises, which restarts the
+* short, the stack carries less than a quarter and lost rises, which restarts the
 * blanking with the precharge. vb would otherwise creep back up at the
 * leakage current, and s with it, through the sense cascode.
-xws lost vdd vdd vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xws lost vdd vdd vdd sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xwk lost a3 vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * 1/1 gate, holds lost at vss while the leakage is too small to set it
 xwc vss lost vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -47,13 +47,15 @@ xcb2 vss vb vss vss sg13_hv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xcb3 vss vb vss vss sg13_hv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Precharge level
-* 0.3/10 feeds 1 to 3 uA while pre_n is low, into three 1/1 diodes whose
-* level lies at the settled vb at 175 degC and above it when cooler, so that
-* vb then creeps down, which delays a flag rather than raising one
+* 0.3/10 feeds 1 to 3 uA while pre_n is low, into three 1/4 diodes whose
+* level lies 0.4 to 0.5 V above the settled vb at 175 degC and more when
+* cooler, so that vb then creeps down, which delays a flag rather than
+* raising one. Only above about 200 degC does the settled vb pass the level
+* by more than the bias watch allows, which would hold the blanking.
 xpq q pre_n vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xq1 q q q1 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq2 q1 q1 q2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq3 q2 q2 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq1 q q q1 vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq2 q1 q1 q2 vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq3 q2 q2 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Supply level
 * While pre is high, a second short stack gives r, which follows vdd until

@@ -583,13 +583,13 @@ def bias(layout, kit):
     top.via1(terminals(SOURCE_X, 0.5)[2], q_level)
 
     # Chain the precharge diodes
-    q_diode = kit.device("nmosHV", 1, 1)
+    q_diode = kit.device("nmosHV", 1, 4)
     previous = q_pin
-    for x in (38.0, 35.6, 33.2):
+    for x in (35.2, 29.6, 24.0):
         top.place(q_diode, x, TOP_ROW)
-        diode_strap(top, x, TOP_ROW, 1, 1, "right")
-        top.hline("metal1", terminals(x, 1)[2], previous, TOP_ROW + 0.5)
-        previous = terminals(x, 1)[0]
+        diode_strap(top, x, TOP_ROW, 1, 4, "right")
+        top.hline("metal1", terminals(x, 4)[2], previous, TOP_ROW + 0.5)
+        previous = terminals(x, 4)[0]
     top.vline("metal1", previous, TOP_ROW + 1, TIE_LINES["top"], width=0.26)
 
     # Place the other PMOS on one vdd line
@@ -671,11 +671,11 @@ def bias(layout, kit):
     top.label("metal2", "pre", PRE_X, 10.0)
 
     # Lay the half source below the well tie, gate and source on the vdd line
-    # It lies on its side, because a 10 um finger upright does not fit between
+    # It lies on its side, because a long finger upright does not fit between
     # the well ties. Its drain is the lower row and its gate is contacted at the left end.
-    half = kit.device("pmosHV", 10, 0.5)
+    half = kit.device("pmosHV", 5, 0.5)
     half_x, half_y = HALF_SOURCE
-    top.place(half, half_x + 10, half_y, quarter_turns=1)
+    top.place(half, half_x + 5, half_y, quarter_turns=1)
     top.rect("poly", half_x - 0.75, half_y + 0.34, half_x - 0.1, half_y + 0.84)
     top.contact(half_x - 0.52, half_y + 0.59)
     top.rect("metal1", half_x - 0.65, half_y + 0.46, half_x + 0.12, half_y + 1.11)
