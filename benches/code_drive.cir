@@ -20,3 +20,8 @@ rcode2 drive2 code_n2 10k
 rcode1 drive1 code_n1 10k
 rcode0 drive0 code_n0 10k
 rtrial trial_rst 0 10k
+
+* start-up block settled for the operating points of DC sweeps, which take
+* no initial conditions: the same state as benches/settled.cir gives a
+* transient
+.nodeset v(xdut.xstartup.rc)=0 v(xdut.xstartup.pw)=0 v(xdut.lost)=0 v(xdut.xstartup.armed)=0

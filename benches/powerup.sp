@@ -10,7 +10,7 @@ vrst rst_source 0 pwl(0 0 20u 0 20.02u {vdd_core})
 rrst rst_source rst_n 1k
 
 .control
-save flag alive core_source vdd
+save flag alive core_source vdd xdut.vb xdut.blank
 * trtol=1 holds the truncation error seven times tighter than the default.
 * With the default, the end of the blanking stopped the solver at 125 degC.
 option trtol=1
@@ -36,5 +36,18 @@ if flag_rise gt 0
   let rise_us = flag_rise * 1e6
   echo "flag_rise_us = $&rise_us"
 end
+
+* the bias as the blanking ends and at the end of the run, for the record
+let blank_half = 0.5 * v(vdd)[last]
+let blank_end = -1
+meas tran blank_end when v(xdut.blank)=$&blank_half fall=last
+if blank_end gt 0
+  let value = blank_end * 1e6
+  echo "blank_end_us = $&value"
+  meas tran vb_blank_end find v(xdut.vb) at=$&blank_end
+  echo "vb_blank_end_v = $&vb_blank_end"
+end
+let value = v(xdut.vb)[last]
+echo "vb_end_v = $&value"
 .endc
 .end

@@ -4,5 +4,6 @@
 * bias watch, the timer and the precharge, with blank, pre and lost at mid
 * levels and vb below its level. Holding the timer, its power-up mark and the
 * watch at vss for the operating point starts the run from the state that a
-* finished power-up leaves, and vb from its settled level.
-.ic v(xdut.xstartup.rc)=0 v(xdut.xstartup.pw)=0 v(xdut.lost)=0
+* finished power-up leaves, and vb from its settled level. The restart latch
+* is held idle for the same reason.
+.ic v(xdut.xstartup.rc)=0 v(xdut.xstartup.pw)=0 v(xdut.lost)=0 v(xdut.xstartup.armed)=0

@@ -4,9 +4,9 @@
 * held on 2 pF to vss. A supply step reaches it only through a few
 * femtofarads, and its settled value follows vdd by 24 to 47 mV over 3.0 to
 * 3.6 V, slowly. From vss it would take seconds to settle at 125 degC, so at
-* power-up pre drives vb to the level of a short stack, above the settled vb
-* up to 175 degC, and vb then creeps down to it at the leakage current over
-* 2 pF.
+* power-up pre drives vb to the level of a short stack, at or above the
+* settled vb up to 175 degC, and vb then creeps down to it at the leakage
+* current over 2 pF.
 *
 * While blank is high, a wide follower from vdd lifts s about 0.1 V above
 * the level that the sense cascode holds. The cascode is then off, and once
@@ -37,8 +37,11 @@ xa4 a3 a3 vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * leakage current, and s with it, through the sense cascode.
 xws lost vdd vdd vdd sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xwk lost a3 vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* 1/1 gate, holds lost at vss while the leakage is too small to set it
-xwc vss lost vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 8/2 gate, about 70 fF, holds lost at vss while the leakage is too small to
+* set it. The source copy's drain couples a ramp of vdd into lost, and with
+* less capacitance lost rose to half of vdd on a power-up at -40 degC and
+* held the blanking.
+xwc vss lost vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Hold capacitor
 * Three NMOS gates of 20 x 8 um, about 2 pF once inverted
@@ -47,15 +50,15 @@ xcb2 vss vb vss vss sg13_hv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xcb3 vss vb vss vss sg13_hv_nmos w=20u l=8u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Precharge level
-* 0.3/10 feeds 1 to 3 uA while pre_n is low, into three 1/4 diodes whose
-* level lies 0.4 to 0.5 V above the settled vb at 175 degC and more when
-* cooler, so that vb then creeps down, which delays a flag rather than
-* raising one. Only above about 200 degC does the settled vb pass the level
-* by more than the bias watch allows, which would hold the blanking.
+* 0.3/10 feeds 1 to 3 uA while pre_n is low, into three 1/1 diodes whose
+* level lies at the settled vb at 175 degC and above it when cooler, so that
+* vb then creeps down, which delays a flag rather than raising one. Above
+* about 185 degC the settled vb passes the level by more than the bias watch
+* allows, and a power-up there blanks until the die has cooled.
 xpq q pre_n vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xq1 q q q1 vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq2 q1 q1 q2 vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq3 q2 q2 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq1 q q q1 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq2 q1 q1 q2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq3 q2 q2 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Supply level
 * While pre is high, a second short stack gives r, which follows vdd until

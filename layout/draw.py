@@ -583,13 +583,13 @@ def bias(layout, kit):
     top.via1(terminals(SOURCE_X, 0.5)[2], q_level)
 
     # Chain the precharge diodes
-    q_diode = kit.device("nmosHV", 1, 4)
+    q_diode = kit.device("nmosHV", 1, 1)
     previous = q_pin
-    for x in (35.2, 29.6, 24.0):
+    for x in (38.0, 35.6, 33.2):
         top.place(q_diode, x, TOP_ROW)
-        diode_strap(top, x, TOP_ROW, 1, 4, "right")
-        top.hline("metal1", terminals(x, 4)[2], previous, TOP_ROW + 0.5)
-        previous = terminals(x, 4)[0]
+        diode_strap(top, x, TOP_ROW, 1, 1, "right")
+        top.hline("metal1", terminals(x, 1)[2], previous, TOP_ROW + 0.5)
+        previous = terminals(x, 1)[0]
     top.vline("metal1", previous, TOP_ROW + 1, TIE_LINES["top"], width=0.26)
 
     # Place the other PMOS on one vdd line
@@ -681,10 +681,10 @@ def bias(layout, kit):
     top.rect("metal1", half_x - 0.65, half_y + 0.46, half_x + 0.12, half_y + 1.11)
 
     # Place the hold gate of lost below the follower
-    hold_lost = kit.device("nmosHV", 1, 1)
+    hold_lost = kit.device("nmosHV", 8, 2)
     top.place(hold_lost, FOLLOWER_X, 0)
-    lost_pad = gate_contact(top, FOLLOWER_X, 0, 1, 1, above=False)
-    for pin in terminals(FOLLOWER_X, 1)[0::2]:
+    lost_pad = gate_contact(top, FOLLOWER_X, 0, 8, 2, above=False)
+    for pin in terminals(FOLLOWER_X, 2)[0::2]:
         top.vline("metal1", pin, TIE_LINES["bottom"], 0, width=0.26)
 
     # Wire lost on Metal2 under the leakage source, clear of vb
