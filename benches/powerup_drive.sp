@@ -55,7 +55,9 @@ let stop_time = ramp_end + window_time
 set stop_time = "$&stop_time"
 * trtol=1 holds the truncation error seven times tighter than the default.
 * With the default, the end of the blanking stopped the solver at 125 degC.
-option trtol=1
+* Gear integration damps the trapezoidal rule's ringing at the flip of the
+* Schmitt trigger, which stopped the solver after a 1 us ramp at 175 degC.
+option method=gear trtol=1
 tran 100n $stop_time uic
 let last = length(time) - 1
 if time[last] lt $stop_time - 0.1u

@@ -30,6 +30,10 @@ rstore0 store0 code_in0 10k
 .model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_sar_cosim.vvp"]
 
 .control
+* gear with trtol=1 holds the truncation error seven times tighter than the
+* default trapezoidal step; the trapezoidal step stopped the solver at a code
+* change of the search (see the design notes, Design failures)
+option method=gear trtol=1
 save flag done alive code_out4 code_out3 code_out2 code_out1 code_out0 trial_rst
 + vdd_source core_source xdut.out xdut.s xdut.sel4 xdut.sel3 xdut.sel2 xdut.sel1 xdut.sel0
 tran 200n 17.5m 0 1u
