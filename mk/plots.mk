@@ -3,7 +3,7 @@
 PLOT_RUNS := build/plots
 PLOT_CORNERS := tt slow fast
 PLOTS ?= flag_vs_temp trip_vs_code idd_vs_temp powerup
-IDD_TEMPERATURES := 27,60,100,125,140
+IDD_TEMPERATURES := -40,27,60,100,125,140
 
 .PHONY: plots plot-runs idd-sweep
 
