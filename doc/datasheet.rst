@@ -22,9 +22,12 @@ Operation
 In operation trim_en is low and the stored code is applied on code_in[4:0].
 The sense node s carries the leakage of two fixed units and of the groups of
 1, 2, 4, 8 and 16 units that the code selects. The other groups are steered
-to the dump node d, which a replica stack holds at the bias of s, so every
-unit keeps its reverse voltage whichever way it is steered. The mirror copies
-the current of s 32 times into the load resistor, and ``flag`` rises when the
+to the dump node d. An NMOS sense cascode between the mirror's input and s,
+and a dump cascode from vdd to d, both with their gates on vb, hold s and d
+one gate voltage below vb. vb is a bias made from leakage and held against
+vss, so every unit keeps its reverse voltage whichever way it is steered and
+whatever vdd does. The mirror copies the current of s 32 times into the load
+resistor, and ``flag`` rises when the
 load voltage passes VTH+ of the Schmitt trigger. It falls again at VTH−,
 which lies 13 to 14 °C lower. A lower code puts fewer units on s, so a lower
 code trips hotter.
@@ -84,15 +87,24 @@ Trim procedure
 --------------
 
 The trip point depends on the leakage of the units, which varies from die to
-die, so every die is trimmed once at test. Hold the die at 150 °C, apply vdd
-and vdd_core, and then:
+die, so every die is trimmed once at test. Hold the die at 150 °C, and then:
 
-1. Pulse rst_n low, or hold trim_en low for at least one clock period.
-2. Raise trim_en with clk stopped, then run clk at 100 kHz.
-3. Wait for done, 1,729 clock cycles (17.3 ms) after the first rising edge.
-4. Read code_out[4:0] and store it in the chip's non-volatile memory.
-5. Lower trim_en, stop clk, and drive code_in[4:0] with the stored code from
-   then on.
+1. Apply vdd and vdd_core, in either order, and wait at least 5 ms after
+   the later of the two, so that the power-up blanking has ended and the
+   bias has settled.
+2. Pulse rst_n low, or hold trim_en low for at least one clock period.
+3. Raise trim_en with clk stopped, then run clk at 100 kHz.
+4. Wait for done, 1,729 clock cycles (17.3 ms) after the first rising edge.
+5. Read code_out[4:0] and drive code_in[4:0] with it, then store it in the
+   chip's non-volatile memory.
+6. Lower trim_en and stop clk. From then on drive code_in[4:0] with the
+   stored code, before vdd_core reaches the core at every later power-up.
+
+Any change of the code applied to the DAC, whether by the search, by
+lowering trim_en with another code on code_in, or by vdd_core arriving after
+vdd, restarts the blanking for T_b, so the flag is judged afresh on the
+rising threshold. The trim bench follows steps 2 to 6 and judges the flag
+after trim_en falls (row ``trim_exit_quiet``).
 
 The search tries the bits from the most significant down. Each trial takes
 288 cycles: for 224 cycles the search holds the Schmitt input low through
@@ -349,7 +361,7 @@ and fast (ff, 3.6 V, best case), and typ is the tt figure.
 Sources:
 
 1. ``signoff sim signoff/gunlek.toml BENCH`` for every bench at tt, slow and
-   fast, with leak_dac and mirror extracted and the other blocks as
+   fast, with leak_dac, mirror and bias extracted and the other blocks as
    schematics; the trim figures come from the trim bench, the supply
    current from the idd bench with the routed search as standard cells, and the
    blanking times from the startup bench, which runs the start-up block
@@ -365,20 +377,22 @@ Power-up
 --------
 
 At power-up the start-up block asserts blank for a time T_b set by an rhigh
-resistor and a MOS capacitor. During blank the Schmitt input is held low,
-the comparator is reset and the mirror's precharge stack charges the sense
-node, so the large current that charges s while vdd rises never reaches the
-load. With vdd_core absent, the level shifters steer every group to s
+resistor and a MOS capacitor, and the timer starts only once vdd is near
+the bottom of its range. During blank the Schmitt input is held low, the
+comparator is reset, the bias vb is precharged and s is held slightly above
+its level, so the flag is judged on the rising threshold once blank ends.
+The blanking also restarts after a collapse of vdd, when the bias has lost
+its level after a dip, and on a change of the applied code; no step or
+ripple of vdd inside 3.0 to 3.6 V starts it. With vdd_core absent, the level shifters steer every group to s
 (code 31), which trips earliest, so a hot die still raises the flag. The
 search's logic needs no reset for the flag to work.
 
-At 175 °C the flag rises 90 to 111 µs after a 10 µs ramp at code 16, 73
-to 97 µs with vdd_core absent, and 73 to 97 µs at code 31 (``signoff sim
-signoff/gunlek.toml powerup``, ``powerup_norst`` and ``powerup_drive`` at
-tt, slow and fast, extracted core). A die 25 °C
-above the trip of its code rises within 121 to 161 µs (code 31). At −40 and
-125 °C the flag stays below 4.4 mV. The plot shows a power-up at 175 °C at
-tt.
+The power-up figures at every corner (time to a high flag at 175 °C at
+codes 16 and 31, with vdd_core absent, and 25 °C above the trip of code 31;
+the flag during 1 µs and 1 ms ramps at −40 and 125 °C; the end of the
+blanking) are in the results table of the README, from the CI run of
+``signoff run signoff/gunlek.toml`` (extracted leak_dac, mirror and bias).
+The plot shows a power-up at 175 °C at tt.
 
 .. image:: powerup.png
 
@@ -484,20 +498,17 @@ Known limitations
 The following cases are not met by this version and stand in
 ``signoff/pending`` with their figures.
 
-- A rise of vdd inside 3.0 to 3.6 V re-blanks the detector, so a high flag
-  falls for about 0.3 ms after a 0.3 or 0.6 V step in 10 µs, and a fall of
-  0.6 V starves the mirror and drops a high flag for about 0.25 ms. A step
-  with the flag low leaves it low. If the flag is used as a shutdown
-  request, latch it in the core or filter its falling edge.
-- A power-up ramp of 1 ms can raise a false flag: at 125 °C at tt the flag
-  reaches 3.28 V during the ramp (``signoff sim signoff/gunlek.toml
-  powerup_drive --corner tt``, extracted core), and several 1 ms ramps stop
-  the simulator, so they are not judged. A 10 µs ramp, as the specification
-  asks, and a 1 µs ramp stay below 4.1 mV where they ran. Ignore the flag
-  for 2 ms after vdd is up if the supply ramps slowly.
 - At 175 °C a die at code 0 has little overdrive, because code 0 trips at
-  170 to 175 °C on a typical die, and the flag rises 444 to 628 µs after
-  power-up instead of within 200 µs. A die that is trimmed to code 0 leaks
+  171 to 178 °C on a typical die (extracted core, codes bench), and the
+  flag rises 466 and 392 µs after power-up at tt and slow instead of within
+  200 µs, and not at all at fast, where code 0 trips above 175 °C
+  (``signoff sim signoff/gunlek.toml powerup_drive``, extracted core). A die that is trimmed to code 0 leaks
   more than the typical die and has about 25 °C of overdrive there.
+- Above about 185 °C the settled bias lies above its precharge level by
+  more than the bias watch's threshold, so a power-up or a dip of vdd there
+  holds the blanking, with the flag low, until the die cools below that.
+  This lies above the specified range.
+- Without vdd_core the level shifters apply code 31, the lowest trip, so a
+  missing core supply can raise the flag early but never holds it off.
 - The leakage spread between dies is an estimate from a published figure,
   and the spread between the units of one die is not known.

@@ -184,42 +184,43 @@ Review of the first circuit as built
      - tt, 160 °C, code 7, flag high: a vdd step from 3.0 to 3.3 V in
        10 µs re-blanked the Schmitt input and the flag was low for 285 µs.
      - High
-     - Not fixed. Three attempts were built (design notes, "Supply
-       transients"): a flag latch with a re-bias of s, a leakage-timed flag
-       filter with a free Schmitt input, and the same filter with the
-       landed blanking. None met every row at tt, so none landed.
-     - Pending ``supply_step_hold``, with the three attempts' figures.
+     - Fixed by the sense front end (design notes, "Sense front end"):
+       the units hang from NMOS cascodes on a bias held against vss, so a
+       step moves no junction charge through the mirror, and no rise of vdd
+       starts the blanking. Three earlier attempts at a timed blanking are
+       recorded in the design notes ("Supply transients").
+     - ``supply_step_hold`` and ``supply_step_hold_175``, every corner.
    * - R13
      - A step from 3.6 to 3.0 V left s above its bias, the mirror starved
        and the flag was low for 241 to 259 µs at every corner.
      - High
-     - Not fixed. Attempt 1 added a fall detector and a re-bias switch that
-       pulls s down while blank holds a high flag, and attempts 2 and 3 a
-       filter that outlasts the starvation. Attempt 3 held the flag through
-       the −0.6 V step at tt, and missed power-up rows.
-     - Pending ``supply_step_hold`` and ``supply_step_quiet_fall``.
+     - Fixed as R12: s and d stay one gate voltage below vb whatever vdd
+       does, so a fall leaves the mirror fed.
+     - ``supply_step_hold`` (−0.6 V) and ``supply_step_quiet_fall``, every
+       corner.
    * - R14
      - A 1 ms power-up ramp raised a false flag: 88 µs above 0.3 V at
        125 °C at tt, and 1073 µs at −40 °C at the slow corner.
      - High
-     - Not fixed. Attempt 1 kept the rise detector armed during blanking,
-       and attempts 2 and 3 held the timer with a slope detector while vdd
-       rises faster than about 1 V/ms. All three kept 1 µs and 1 ms ramps
-       quiet at tt, and all three stopped the solver on some slow ramps.
-     - Own rows ``powerup_ramp_quiet`` and ``powerup_ramp_trip`` of the
-       ``powerup_drive`` bench, pending with their figures.
+     - Fixed. The start-up timer's resistor stays open until vdd is near
+       the bottom of its range (okv), the bias is precharged at power-up,
+       and the bias watch holds the blanking until vb is near its level
+       (design notes, "Start-up and code changes").
+     - Own rows ``powerup_ramp_quiet``, ``powerup_ramp_trip``,
+       ``powerup_ramp_near_trip`` and ``powerup_blank_end`` of the
+       ``powerup_drive`` and ``powerup`` benches, every corner.
    * - R15
      - d sat 0.13 V below s at code 8 and up to 0.44 V at code 0, and
        τ_s at code 0 at the slow corner exceeded a fifth of the 112-cycle
        window.
      - Medium
-     - The replica stack is 2.3 times the input stack, which matches the
-       current densities at code 8. A trial is 288 cycles, 224 of them
-       reset, and the flag is sampled 64 cycles after the release.
+     - The dump cascode is 2.3 times the sense cascode, which matches the
+       current densities at code 8 (it replaces the replica stack of the
+       earlier front end). A trial is 288 cycles, 224 of them reset, and
+       the flag is sampled 64 cycles after the release.
      - Own rows ``dump_offset`` (at most 20 mV at code 8) and
        ``reset_window`` (τ_s at code 0 at most 448 µs), every corner. The
-       ``block`` bench prints V(s) − V(d) and the off-switch current at
-       codes 0, 8, 16 and 31.
+       ``block`` bench prints V(s) − V(d) at code 8.
    * - R16
      - The mismatch run varies no leakage unit, and nothing said so.
      - Medium
@@ -244,22 +245,26 @@ Review of the first circuit as built
      - Power-up was judged at code 16 only.
      - Medium
      - The ``powerup_drive`` bench judges codes 0 and 31 at 175 °C and code
-       31 25 °C above its own trip. Code 31 rises within 73 to 161 µs.
-       Code 0 has only 0.1 to 4.6 °C of overdrive at 175 °C and rises after
-       444 to 628 µs. At fast no detector answers 0.1 °C within 200 µs, and
-       at tt and slow the precharge delays it, which attempt 2 of the
-       supply-transient fix avoided at tt (design notes, "Power-up at the
-       extreme codes").
+       31 25 °C above its own trip. Code 0 has 1.1 and 3.9 °C of overdrive
+       at 175 °C at tt and slow and none at fast (extracted core), and
+       rises after 466 and 392 µs. The analysis and three recorded attempts
+       show the row out of reach (design notes, "Power-up at the extreme
+       codes and slow ramps").
      - Own rows ``powerup_trip_code31`` and
-       ``powerup_trip_code31_overdrive``, met at every corner, and
-       ``powerup_trip_code0``, pending with its figures.
+       ``powerup_trip_code31_overdrive``, every corner, and
+       ``powerup_trip_code0``, pending and marked out of reach with its
+       three attempts' records.
    * - R19
      - Code 0 tripped at 165.1 °C at ff with wcs at 3.0 V, and code 31 at
        139.9 °C at ss with bcs at 3.6 V, 0.1 °C from each limit.
      - Medium
      - The units' junctions are combs with a large share of edge, whose
        shallower slope widens the span from 36 to 40 °C.
-     - ``make crossings``, recorded in the design notes.
+     - ``make crossings``, recorded in the design notes. On the sense
+       front end the codes bench gives code 0 at 168.88 °C at ff with wcs
+       and code 31 at 138.62 °C at ss with bcs (extracted core), margins
+       of 3.9 and 1.4 °C; the second lies under the 1.5 °C asked for and is
+       listed in ``signoff/pending``.
    * - R20
      - The idd transient stopped at the blanking edge at some
        temperatures, and signoff voids a run after any ngspice error.
@@ -267,12 +272,8 @@ Review of the first circuit as built
      - The idd bench no longer runs a transient of the analog top. It
        solves the settled operating point, swept from 125 °C to the die
        temperature, and fails if the flag or blank is high there.
-     - ``idd_125`` and ``idd_27`` at tt, and ``make idd-sweep`` from 27
-       to 140 °C, recorded in the design notes ("Supply current"). Listed
-       miss: at −40 and 0 °C the operating-point bench refuses the run,
-       because below about 15 °C the sweep solves with blank high. The
-       transient bench that it replaced gave 6.30 and 10.26 nA there, not
-       settled.
+     - ``idd_125`` and ``idd_27`` at tt, and ``make idd-sweep`` from −40
+       to 140 °C, recorded in the design notes ("Supply current").
 
 
 Review of the changed start-up
@@ -287,6 +288,9 @@ at tt: S1 still held (the flag never rose in 1.5 ms), S2's single step left
 a stale flag for 11.05 ms and its 1 kHz wave stopped the solver, S3 gave
 3.25 µA from a run that had not settled, and solver stops remained (S4).
 Attempts 2 and 3 did not land either, so they were not reviewed further.
+The sense front end removes the part that these findings turned on, the
+blanking on a supply edge; the last column names the rows that now judge
+each case on it.
 
 .. list-table::
    :header-rows: 1
@@ -308,8 +312,10 @@ Attempts 2 and 3 did not land either, so they were not reviewed further.
        gap between edges to recover. The run also stopped on a too-small
        time step at three blank edges and finished only with a 30 ns
        largest step.
-     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
-       (design notes, "Supply transients").
+     - Fixed by the sense front end, which leaves nothing in the supply
+       range that starts the blanking: ``supply_ripple_hold``,
+       ``supply_ripple_quiet``, ``supply_step_hold`` and
+       ``supply_step_small_quiet``, every corner.
    * - S2
      - tt, code 7, flag high, die 25 °C below its rising trip: a single
        +0.3 V step (1 µs edges) kept the flag high until 728 µs, and 1 kHz
@@ -318,24 +324,173 @@ Attempts 2 and 3 did not land either, so they were not reviewed further.
      - Not fixed. The re-bias switch pulls s down for the whole blank, out
        is driven to vdd, and after the release out falls only as fast as s
        returns to its bias, about 0.7 ms.
-     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
-       (design notes, "Supply transients").
+     - Fixed by the sense front end, which leaves nothing in the supply
+       range that starts the blanking: ``supply_ripple_hold``,
+       ``supply_ripple_quiet``, ``supply_step_hold`` and
+       ``supply_step_small_quiet``, every corner.
    * - S3
      - tt, 125 °C, flag low, a 3.0 to 3.6 V step: the supply current
        averages 23.5 µA for 40 µs after the step, and a 2 kHz square wave
        of 0.6 V averages 3.4 µA.
      - Medium
-     - Not fixed. The detection node stays asserted for about 40 µs after
-       vdd stops, and its ratioed inverter then draws a crowbar current;
-       the running timer adds about 1 µA. The specification's 2 µA is a
-       steady figure with the flag low, which ``idd_125`` holds.
-     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
-       (design notes, "Supply transients").
+     - The rise detector, its detection node and its ratioed inverter are
+       gone, and a step no longer starts the blanking or its timer.
+     - ``idd_125`` holds the steady figure. No run of this version measured
+       the current in the 40 µs after a step; that case is not rerun.
    * - S4
      - Transients stopped with "timestep too small" on vdd at blank edges
        in three of the attack decks (tt and fast, 126 to 156 °C).
      - Low
      - Not fixed. The same stops at the slow and fast corners kept
        attempt 1 from landing.
-     - Pending ``supply_step_hold``. Attempts 2 and 3 did not fix it
-       (design notes, "Supply transients").
+     - Fixed by the sense front end, which leaves nothing in the supply
+       range that starts the blanking: ``supply_ripple_hold``,
+       ``supply_ripple_quiet``, ``supply_step_hold`` and
+       ``supply_step_small_quiet``, every corner.
+
+
+Review of the drawn core
+------------------------
+
+The drawn core met every row of the specification, and the review of it
+traced the supply faults that no timed blanking had cured to one choice: s
+sat at vdd less two stack voltages and carried picofarads of junction
+capacitance to vss. The fixes below are one change of the sense front end,
+described in the design notes ("Sense front end" and "Start-up and code
+changes").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21
+     - tt, code 7, die 10 °C above its trip, a square ripple of 0.1 V or
+       more at kilohertz rates: every rise re-blanked the Schmitt input and
+       the flag was low for 1.68 ms of 1.70 ms.
+     - High
+     - The units hang from NMOS cascodes whose gates sit on a bias held
+       against vss, so a supply step moves no junction charge through the
+       mirror, and the rise detector is gone. Nothing in range starts the
+       blanking.
+     - Own rows ``supply_ripple_hold`` (die 5 °C above its trip, flag never
+       low) and ``supply_ripple_quiet`` (5 °C below, never high), 0.1 and
+       0.3 V at 1 and 100 kHz, every corner.
+   * - R22
+     - tt, code 7, die 2.4 °C below its trip: a rise of 0.06 V raised a flag
+       that latched until the die cooled by 12 °C.
+     - High
+     - As R21. The charge that a 0.6 V step still pushes through the mirror
+       is bounded by hand and measured in the design notes ("Sense front
+       end").
+     - Own row ``supply_step_small_quiet`` (0.05 and 0.3 V rises, die 1 and
+       10 °C below its trip), with ``supply_step_quiet``,
+       ``supply_step_quiet_fall``, ``supply_step_hold`` and
+       ``supply_step_hold_175``, every corner.
+   * - R23
+     - Lowering trim_en with another code on code_in, or vdd_core arriving
+       after vdd, left a flag latched in the hysteresis band.
+     - High
+     - The code watcher restarts the blanking on any edge of a select line,
+       and the blanking lifts s above its level, so out approaches the new
+       code's level from below. The datasheet states the order of the pins,
+       and the trim bench follows it.
+     - Own rows ``code_change_quiet`` (7, then 16 or 31, then 7 again),
+       ``core_late_quiet`` (vdd_core 1 ms after vdd) and ``trim_exit_quiet``,
+       every corner.
+   * - R24
+     - The trimmed trip moved by 1.3 °C between 3.6 and 3.0 V at fast,
+       because the units' bias followed vdd.
+     - Medium
+     - The bias follows vdd by 24 to 48 mV over 3.0 to 3.6 V, against 0.6 V
+       before. The model carries the supply, and its population draws it.
+     - ``trimmed_trip_3v0`` and ``trimmed_trip_3v6``, the own row
+       ``vb_supply`` of ``signoff/bias.toml``, and the supply sensitivity
+       before and after in the design notes.
+   * - R25
+     - The idd bench ran the synthesised search, not the routed one.
+     - Medium
+     - The idd deck runs the routed netlist of the flow and prints its cell
+       count and every block's share.
+     - ``idd_125`` and ``idd_27`` (``logic_cells``), and ``make
+       idd-sweep``.
+   * - R26
+     - Seven runs of the pending transient rows stopped the solver at a
+       blanking edge, so they gave no figure.
+     - Medium
+     - The start-up stage runs on 0.3/2 devices with 20 to 50 fF on its
+       nodes, its restart latch is held by gate capacitors, every internal
+       node of the new cells carries a wire load, and the transient benches
+       hold the truncation error seven times tighter (trtol=1). No
+       tolerance or step that a met row ran with was loosened.
+     - Every row at every corner gives a figure in the sign-off run.
+
+Review of the new front end
+---------------------------
+
+Before the new cells were drawn, a reviewer who had only the specification
+and the changed circuits ran attack decks on a copy of the schematics (34
+runs, tt, slow and fast) and reported the cases below. The cases that the
+reviewer ran without a fault were power-up over 10 µs at 147, 149.5 and
+150 °C, 1 ms ramps at −40 and 175 °C, a 3.0 to 3.6 V step in 1 µs at
+148 °C, a 20 kHz ripple of 0.6 V, dips to 2.5 and 2.0 V at 145 °C, code
+changes 8 to 4 to 8 at 155 °C, a vdd_core dropout of 1 ms, the supply
+current at 125 °C and the bias headroom at 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - tt, 147 °C, code 8, a 1 ms ramp: the supply-level hold released the
+       blanking at 1.64 V with vb at 1.60 V, vb crept up at the leakage
+       current, and the flag latched at 725 µs.
+     - High
+     - A bias watch compares copies of the leakage source and of the bias
+       stack. While vb lies more than about 0.26 V below its level it holds
+       the blanking and the precharge, so the blanking ends only with the
+       bias at its level. The same case now ends the blanking at 2.87 V
+       with vb at 2.37 V and the flag below 12 mV.
+     - Own row ``powerup_ramp_near_trip`` (1 ms ramp, die 3 °C below the
+       trip of code 7), every corner.
+   * - F2
+     - tt, 147 °C, code 8, vdd to 1.5 V for 1 ms: no blanking on the
+       return, vb drained to 1.49 V and the flag latched 255 µs later.
+     - High
+     - The bias watch of F1 sees the drained bias once vdd returns and
+       restarts the blanking with the precharge. The same case now keeps the
+       flag below 4 µV.
+     - Own row ``supply_dip_quiet`` (1 ms dips to 1.5 and 2.5 V, die 3 °C
+       below the trip), every corner.
+   * - F3
+     - slow, 145 °C, a 10 µs ramp through 100 Ω and 10 pF: the solver
+       stopped at the regenerative edge that ends the blanking.
+     - Medium
+     - The start-up stage's devices went from 0.3/1 to 0.3/2 with 20 to
+       50 fF on its nodes (R26). The same deck now runs through.
+     - Every power-up row at every corner gives a figure.
+   * - F4
+     - tt, 140 °C, vdd_core arriving after vdd: code 31 raises the flag
+       before vdd_core arrives.
+     - Low
+     - None. Without vdd_core the shifters apply code 31, the lowest trip,
+       so a missing core supply cannot hold a flag off, and the datasheet
+       says so. Once vdd_core brings the stored code, the code watcher
+       clears the flag.
+     - Own row ``core_late_quiet``.
+   * - F5
+     - slow, code 31: hysteresis of 17.0 °C.
+     - Low
+     - None. The specification holds the hysteresis at the trimmed code, 13
+       to 14 °C at every corner. Code 31 is reached only by a die whose
+       leakage is far below the typical.
+     - ``hysteresis`` at every corner.
