@@ -119,7 +119,10 @@ which is the voltage of s and follows vdd. The trimmed trip now moves by
 about 1.5 °C over 3.0 to 3.6 V at tt and 2 °C at slow, against 0.5 to
 0.8 °C with rectangular units (trim bench, rows ``trimmed_trip_3v0`` and
 ``trimmed_trip_3v6``). Both rows still hold, with the 3.6 V trip at slow
-about 1 °C above its limit at worst.
+about 1 °C above its limit at worst. On the sense front end the units' bias
+follows vb instead of vdd, and the trimmed trip moves by only 0.25 °C over
+3.0 to 3.6 V at every corner (see "Supply sensitivity of the trimmed trip"
+below).
 
 Crossings
 ~~~~~~~~~
@@ -171,7 +174,18 @@ of their own (schmitt, startup, powerup) ran at the crossing's.
 Code 0 holds its limit by 1.9 °C at ff with wcs and code 31 by 2.4 °C at ss
 with bcs, both above the 1.5 °C (three sigma of the mid-code mismatch) that
 the review asked for, so the first attempt is kept and no second one was
-needed. The block bench at the crossings gives a dump offset of 6.5 to
+needed.
+
+On this version only the codes bench was rerun at the two crossings of
+passives against transistors (``signoff sim crossings/crossings.toml codes
+--corner ff_wcs_3v0`` and ``ss_bcs_3v6``, leak_dac, mirror and bias
+extracted): code 0 trips at 168.88 °C at ff with wcs and code 31 at
+138.62 °C at ss with bcs, against 180.12 and 126.88 °C at the other ends.
+Code 0 keeps 3.9 °C of margin. Code 31 keeps 1.4 °C, under the 1.5 °C that
+the review asked for (2.4 °C on the earlier front end); the cause was not
+traced in this version, and the shortfall is listed in ``signoff/pending``. The schmitt, startup, powerup and block benches were
+not rerun at the crossings on this version; the table above is of the
+earlier front end. The block bench at the crossings gives a dump offset of 6.5 to
 8.3 mV at code 8 and τ_s at code 0 of 365 to 438 µs, within the own rows'
 limits.
 
@@ -909,9 +923,10 @@ the mirror at tt over the whole range of temperature. s then lies at 1.39 V at 1
 1.94 V at 185 °C (tt, 3.3 V), because vb rises with the leakage that makes
 it. The bench fits the model, sweeps the whole circuit over temperature at
 codes 0, 8, 16, 24 and 31 in 0.25 °C steps at the corner's vdd, and runs
-.noise. Its figures at each corner come from the schematic of every block
-(the commands of ``make model-params`` run with ``--schematic`` while the
-drawn cells were being redrawn, which wrote ``model/params/``):
+.noise. Its figures at each corner come from ``make model-params`` on this
+version (leak_dac, mirror and bias extracted, the three corners run side by
+side), which wrote ``model/params/``; the trim bench's codes come from
+``signoff sim signoff/gunlek.toml trim --corner C`` on the same version:
 
 .. list-table::
    :header-rows: 1
@@ -921,57 +936,35 @@ drawn cells were being redrawn, which wrote ``model/params/``):
      - slow (3.0 V)
      - fast (3.6 V)
    * - trip_error_c, model minus transistors (°C)
-     - −0.15 (code 31)
-     - −0.15 (code 31)
-     - +0.14 (code 8)
+     - −0.09 (code 24)
+     - +0.07 (code 31)
+     - −0.08 (code 0)
    * - Error at codes 0 / 8 / 16 / 24 / 31 (°C)
-     - +0.07 / +0.09 / −0.11 / +0.06 / −0.15
-     - +0.04 / −0.04 / +0.06 / +0.03 / −0.15
-     - −0.02 / +0.14 / +0.07 / −0.08 / −0.10
+     - +0.06 / −0.08 / −0.02 / −0.09 / −0.07
+     - −0.04 / −0.06 / +0.05 / +0.00 / +0.07
+     - −0.08 / +0.02 / −0.03 / +0.07 / +0.04
    * - Trip of codes 0 and 31 on transistors (°C)
      - 173.88, 132.38
-     - 170.88, 128.63
-     - 178.13, 136.88
-   * - I_diff / I_gen at 150 °C (pA)
-     - 65.1 / 35.6
-     - 64.9 / 39.1
-     - 65.1 / 33.4
-   * - Eg_gen (V), γ
-     - 1.022, 0.011
-     - 1.018, 0.018
-     - 1.029, 0.007
+     - 171.12, 128.62
+     - 177.88, 136.62
    * - Largest residual of the leakage fit (%)
-     - 0.34
-     - 0.39
-     - 0.31
-   * - I_sw, I_off at 150 °C (pA)
-     - 11.46, 0.27
-     - 9.35, −0.01
-     - 14.07, 3.80
-   * - d ln I_sw / d vdd (1/V), largest residual of its fit (%)
-     - 0.41, 1.9
-     - 0.40, 1.9
-     - 0.42, 2.0
-   * - G, K at 150 °C
-     - 31.55, 3.14
-     - 31.64, 2.86
-     - 31.35, 3.25
-   * - R_L (MΩ), VTH+ (V), VTH− (V) at 150 °C
-     - 40.50, 1.214, 0.475
-     - 50.62, 1.278, 0.492
-     - 30.37, 1.162, 0.466
-   * - Code found, its trip and hysteresis (°C)
-     - 8, 150.21, 13.6
-     - 6, 150.85, 14.0
-     - 11, 151.00, 13.0
-   * - Trip of that code at 3.0 and 3.6 V (°C)
-     - 150.14, 150.30
-     - 150.85, 151.02
-     - 150.66, 151.00
-   * - Run time of the bench (s)
-     - 101
-     - 92
-     - 103
+     - 0.44
+     - 0.44
+     - 0.45
+   * - Largest residual of the switch-current fit (%)
+     - 1.63
+     - 1.53
+     - 1.91
+   * - Code found by the trim bench, its trip (°C)
+     - 8, 150.28
+     - 6, 151.07
+     - 11, 150.83
+
+The fitted terms themselves (I_diff and I_gen, the switch and off-switch
+currents, G, K, R_L and the thresholds with their supply terms) are in
+``model/params/``. The rest of this section was written on the schematic
+fit of the same front end (``make model-params`` with ``--schematic``) and
+was not rerun on the extracted core.
 
 The switch terms weigh most at the low codes. At code 0 and 150 °C the five
 switch terminals take 28 % of what the two fixed units sink at tt (see
@@ -1005,18 +998,20 @@ Population
 
 ``make model-population`` runs the bench's block runs at 150 °C over 100
 fixed-seed mismatch samples at tt (``signoff sim -j 1 model/population.toml
-model_blocks --samples 100``, here with ``--schematic``). Their spread,
-written to ``model/params/spread.json``, is 4.20 % in G, 0.06 % in R_L,
-1.43 % in VTH+ and 3.24 % in VTH−. The mismatch moves s by 7.8 mV (σ) and
-the unit current by 0.19 %, which the population leaves out. Every die of
+model_blocks --samples 100``, on this version with leak_dac, mirror and bias
+extracted; this run used ``-j 3``). Their spread, written to
+``model/params/spread.json``, is 3.63 % in G, 0.05 % in R_L, 1.43 % in
+VTH+ and 3.24 % in VTH−. The mismatch moves s by 11.2 mV (σ) and the unit
+current by 0.27 %, which the population leaves out. Every die of
 the population draws G, R_L, VTH+ and VTH− with their measured covariance,
 a die-level leakage factor on I_u, I_sw and I_off that is an estimate (the
 published 20 °C offset, see Mismatch, taken as three sigma of a log-normal
 spread, σ(ln I) = 0.453), and its supply, uniform from 3.0 to 3.6 V. Each
 unit of a die leaks alike, because no figure for the spread within an array
 was found. Each die is trimmed at 150 °C at its own supply. The trimmed
-trip of 10,000 dies (seed 1) at each corner's parameters, at the supply of
-the trim and then with the same code at each end of the range:
+trip of 10,000 dies (seed 1) at each corner's parameters (``make
+model-params`` on this version, extracted core), at the supply of the trim
+and then with the same code at each end of the range:
 
 .. list-table::
    :header-rows: 1
@@ -1028,77 +1023,77 @@ the trim and then with the same code at each end of the range:
      - fast
    * - Mean, σ (°C)
      - drawn
-     - 150.9, 0.75
-     - 151.1, 0.90
-     - 150.7, 0.74
-   * -
+     - 150.9, 0.76
+     - 151.1, 0.89
+     - 150.7, 0.73
+   * - 
      - 3.0 V
-     - 150.7, 0.71
-     - 151.0, 0.85
-     - 150.6, 0.72
-   * -
+     - 150.7, 0.72
+     - 150.9, 0.85
+     - 150.6, 0.71
+   * - 
      - 3.6 V
-     - 151.0, 0.82
+     - 151.1, 0.82
      - 151.2, 0.96
-     - 150.9, 0.80
+     - 150.9, 0.78
    * - Within ±3 °C (%)
      - drawn
-     - 97.7
-     - 95.5
-     - 98.4
-   * -
+     - 97.8
+     - 95.4
+     - 98.5
+   * - 
      - 3.0 V
      - 98.6
-     - 96.6
-     - 98.8
-   * -
+     - 96.8
+     - 98.9
+   * - 
      - 3.6 V
      - 96.6
-     - 93.8
+     - 93.4
      - 97.9
    * - Within ±1.5 °C (%)
      - drawn
-     - 82.8
-     - 74.1
-     - 89.5
-   * -
+     - 82.5
+     - 75.2
+     - 89.6
+   * - 
      - 3.0 V
-     - 86.3
-     - 77.1
+     - 86.5
+     - 79.0
      - 92.0
-   * -
+   * - 
      - 3.6 V
-     - 77.8
-     - 70.5
-     - 84.8
+     - 77.2
+     - 70.2
+     - 85.0
    * - Range (°C)
      - drawn
-     - 150.0 to 157.1
-     - 147.0 to 155.6
-     - 150.0 to 160.9
+     - 150.0 to 157.0
+     - 147.1 to 155.5
+     - 150.0 to 160.6
    * - Dies with no code above 150 °C
      - drawn
      - 0
-     - 4
+     - 3
      - 0
    * - Leakage range for ±3 °C, relative to the typical die
      - corner's
-     - 0.24 to 1.78
-     - 0.20 to 1.42
-     - 0.32 to 2.44
+     - 0.24 to 1.79
+     - 0.20 to 1.44
+     - 0.32 to 2.41
    * - Leakage range for ±1.5 °C
      - corner's
-     - 0.27 to 1.01
-     - 0.96 to 1.06
-     - 0.73 to 1.36
+     - 0.27 to 1.02
+     - 0.87 to 1.08
+     - 0.72 to 1.35
 
 A die trimmed and run at the same supply never trips below 150 °C unless
 no code trips above it, and one run at 3.0 V after a trim at a higher
-supply trips up to 0.7 °C lower (149.3 °C at fast). The leakage ranges hold
+supply trips up to 0.9 °C lower. The leakage ranges hold
 mismatch at zero at the corner's own vdd. Above the upper end the search
 lands on code 1 or 0, whose steps are 4.5 and 5.2 °C at tt (review R17). Below the
-lower end even code 31 trips above 153 °C. At slow the typical die trims to
-150.85 °C, so a leakage only 4 % lower or 6 % higher leaves ±1.5 °C. You
+lower end even code 31 trips above 153 °C. At slow the ±1.5 °C range of leakage is narrow, because the typical die
+trims about 1 °C above 150 °C there. You
 can draw dies of the population for a testbench with ``python3 -m
 model.dies``, which gives each die its drawn supply and the trips there.
 
