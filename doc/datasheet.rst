@@ -89,7 +89,7 @@ Trim procedure
 The trip point depends on the leakage of the units, which varies from die to
 die, so every die is trimmed once at test. Hold the die at 150 °C, and then:
 
-1. Apply vdd and vdd_core, in either order, and wait at least 5 ms after
+1. Apply vdd_core no later than vdd, and wait at least 5 ms after
    the later of the two, so that the power-up blanking has ended and the
    bias has settled.
 2. Pulse rst_n low, or hold trim_en low for at least one clock period.
@@ -191,163 +191,163 @@ and fast (ff, 3.6 V, best case), and typ is the tt figure.
      - Source
    * - Rising trip point after trim
      - die trimmed at 150 °C
+     - 150.3
+     - 150.3
      - 151.1
-     - 151.4
-     - 151.4
      - °C
      - extracted [1]
    * - Rising trip point after trim, over supply
      - vdd 3.0 and 3.6 V
-     - 149.6
+     - 150.1
      -
-     - 152.4
+     - 151.4
      - °C
      - extracted [1]
    * - Falling trip point after trim
      -
-     - 137.1
-     - 137.4
+     - 136.4
+     - 136.4
      - 137.6
      - °C
      - extracted [1]
    * - Hysteresis
      - trimmed code
-     - 13.7
-     - 14.0
-     - 14.0
+     - 13.2
+     - 13.9
+     - 14.2
      - °C
      - extracted [1]
    * - Rising trip point, code 0
      -
-     - 170.4
-     - 172.1
-     - 174.9
+     - 171.1
+     - 173.9
+     - 177.9
      - °C
      - extracted [1]
    * - Rising trip point, code 31
      -
-     - 131.1
-     - 132.1
-     - 135.1
+     - 128.6
+     - 132.4
+     - 136.6
      - °C
      - extracted [1]
    * - Mid-code trip point, σ over mismatch
      - code 16, 40 samples, tt
      -
-     - 0.64
+     - 0.72
      -
      - °C
      - extracted [1]
    * - Trimmed trip point, σ over the population
      - 10,000 dies
-     - 0.66
-     - 0.70
+     - 0.73
      - 0.76
+     - 0.89
      - °C
      - model [2], estimate
    * - Dies trimmed within ±3 °C
      - 10,000 dies
-     - 98.0
+     - 95.4
+     - 97.8
      - 98.5
-     - 98.9
      - %
      - model [2], estimate
    * - Dies trimmed within ±1.5 °C
      - 10,000 dies
-     - 82.7
-     - 86.4
-     - 90.3
+     - 75.2
+     - 82.5
+     - 89.6
      - %
      - model [2], estimate
    * - Model minus transistors, rising trip
      - codes 0, 8, 16, 24, 31
-     - −0.46
-     - 0.30
-     - 0.38
+     - −0.09
+     - −0.09
+     - +0.07
      - °C
      - model and extracted [3]
    * - Supply current, flag low
      - 125 °C, tt, 3.3 V
      -
-     - 765
+     - 756
      -
      - nA
      - extracted [1]
    * - Supply current, flag low
      - 27 °C, tt, 3.3 V
      -
-     - 22.3
+     -
      -
      - nA
-     - extracted [1]
+     - not measured on this version (see Known limitations)
    * - Flag at power-up
      - −40 and 125 °C, 10 µs ramp
      -
      -
-     - 4.4
+     - 3.5
      - mV
      - extracted [1]
    * - Time to flag at power-up
      - 175 °C, 10 µs ramp, from 0 V
-     - 89.7
-     - 100.3
-     - 110.6
+     - 80.5
+     - 95.4
+     - 107.4
      - µs
      - extracted [1]
    * - Time to flag at power-up, vdd_core absent
      - 175 °C
-     - 73.0
-     - 85.7
-     - 96.8
+     - 73.6
+     - 87.7
+     - 99.3
      - µs
      - extracted [1]
    * - Blanking time
      - 125 °C
-     - 66.2
-     - 81.0
-     - 93.1
+     - 67.8
+     - 82.8
+     - 95.2
      - µs
      - schematic [1]
    * - Blanking time
      - 175 °C
-     - 60.3
-     - 73.8
-     - 85.0
+     - 61.8
+     - 75.6
+     - 87.1
      - µs
      - schematic [1]
    * - Schmitt VTH+
      - 150 °C
      - 1.162
      - 1.214
-     - 1.278
+     - 1.279
      - V
-     - schematic [3]
+     - extracted core [3]
    * - Schmitt VTH−
      - 150 °C
      - 0.466
      - 0.475
      - 0.492
      - V
-     - schematic [3]
+     - extracted core [3]
    * - Load R_L
      - 150 °C
-     - 20.3
-     - 27.1
-     - 33.8
+     - 30.4
+     - 40.5
+     - 50.6
      - MΩ
-     - schematic [3]
+     - extracted core [3]
    * - Mirror gain
      - 150 °C
-     - 31.75
-     - 31.90
-     - 31.98
+     - 31.63
+     - 31.89
+     - 32.00
      -
      - extracted [3]
    * - Noise at the Schmitt input
      - 0.1 Hz to 1 GHz, 0.5 °C above the trip
-     - 1.55
-     - 1.62
-     - 1.70
+     - 2.05
+     - 2.05
+     - 2.10
      - mV rms
      - model [3], estimate from .noise
    * - Search time
@@ -510,5 +510,14 @@ The following cases are not met by this version and stand in
   This lies above the specified range.
 - Without vdd_core the level shifters apply code 31, the lowest trip, so a
   missing core supply can raise the flag early but never holds it off.
+- The idd bench gives no figure at 27 °C on this version: its operating-point
+  sweep from 125 °C loses the settled state at 65 °C and lands in the
+  power-up state, so the supply current below 100 °C is not characterised.
+  The earlier front end drew 22.3 nA at 27 °C.
+- With vdd_core arriving after vdd at the slow corner, 3.0 V and a die
+  between the falling and rising trips of the stored code, the flag raised
+  by code 31 stays high after the stored code arrives (``core_late_quiet``,
+  pending): the restart of the blanking is cut short there. Apply vdd_core
+  no later than vdd.
 - The leakage spread between dies is an estimate from a published figure,
   and the spread between the units of one die is not known.

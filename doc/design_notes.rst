@@ -302,15 +302,16 @@ extra charge, 300 fC at out.
 out has about 1 pF (the load's own capacitance, 32 drains and the Schmitt
 input) and discharges through R_L, about 40 MΩ, so even if all 300 fC arrived
 at once out would move by at most 0.3 V. At 140 °C the trip lies 12 °C
-higher, where out sits at {OUT140} V against VTH+ of {VTHP} V, a margin of
-{MARGIN140} V. At 5 °C above the trip out sits at 1.4 VTH+, {MARGINHOLD} V above
+higher, where out sits at 0.524 V against VTH+ of 1.243 V, a margin of
+0.72 V. At 5 °C above the trip out sits at 1.4 VTH+, about 1.23 V above
 VTH−. The bound holds in both cases, and the runs give far less, because
 the charge arrives over the 10 µs of the step and the ten microseconds that
 the input stack takes to follow, while out discharges. The ``supply_step``
-bench (0.6 V step at 140 °C, code 7) gives out from {SS_BEFORE} to {SS_MAX} V at
+bench (0.6 V step at 140 °C, code 7) gives out from 0.524 to 0.577 V at
 tt, and the ``supply_step_hold`` bench (5 °C above the trip) gives out's
-lowest level at {SH_MIN} V against {SH_BEFORE} V before a −0.6 V step
-(extracted core).
+lowest level at 1.602 V against 1.700 V before a −0.6 V step
+(the clean-clone CI run of this version, extracted core; VTH+ at 140 °C
+from the model bench).
 
 Start of the bias at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,7 +325,7 @@ falls vb creeps down to its level, which starves s for a while and delays a
 flag rather than raising one. The creep takes about C_b m / I_b with
 m = 4 n V_T, about 0.2 ms at 150 °C and 50 µs at 175 °C. The precharge
 draws its microamperes only while pre is high. Settled, the bias cell draws
-its leakage alone: {BIASIDD} at 125 °C (``share_bias_na`` of the idd bench).
+its leakage alone: 0.68 nA at 125 °C (``share_bias_na`` of the idd bench).
 
 During the blanking a wide follower from vdd (10/1, forty times the sense
 cascode's W/L) with its gate on vb lifts s about 0.1 V above the level that
@@ -529,19 +530,24 @@ above its own trip. Code 0 does not, and the row stays in
 ``signoff/pending`` as out of reach. On the extracted core code 0 trips at
 173.9, 171.1 and 177.9 °C at tt, slow and fast (codes bench), so a die at
 175 °C has 1.1 and 3.9 °C of overdrive at tt and slow and none at fast.
-After the blanking, out approaches its final value with the settling of s
-at code 0, τ_s of 350 to 440 µs, and crosses VTH+ at
+After the blanking, out approaches its final value from below, with the
+settling of s (τ_s at code 0 is 66 to 92 µs, ``block`` bench of the CI run),
+of out through R_L and its 1 pF, and of vb's creep to its level after the
+precharge. Taken together as one effective time constant τ, out crosses
+VTH+ at
 
-    t ≈ τ_s ln(1 / (1 − e^(−k ΔT)))
+    t ≈ τ ln(1 / (1 − e^(−k ΔT)))
 
 after the release, with k ≈ 0.068 /K the slope of ln(I_u R_L) and ΔT the
-overdrive. One degree of overdrive gives t ≈ 2.7 τ_s, about 1 ms, and
-200 µs at τ_s = 400 µs needs e^(−k ΔT) ≤ 0.39, ΔT ≥ 14 °C; with the
-blanking's 60 to 130 µs before it, more still. The time grows without
+overdrive. The tt run fits τ ≈ 150 µs (1.1 °C of overdrive, 466 µs from
+the start of the ramp with the blanking ending at about 76 µs). One degree
+of overdrive gives t ≈ 2.7 τ, and 200 µs from the start of the ramp, with
+about 120 µs left after the blanking, needs e^(−k ΔT) ≤ 0.55, ΔT of about
+9 °C. The time grows without
 bound as the overdrive goes to zero, for any threshold detector, and the
 specification asks code 0 to trip above 165 °C at every crossing, which
-leaves at most 10 °C at 175 °C and, with the crossings' spread, 1 to 4 °C
-at the corners. Attempt 2 below reached 97.2 µs at tt because its
+leaves at most 10 °C at 175 °C, and the corners give 1.1, 3.9 and
+−2.9 °C. Attempt 2 below reached 97.2 µs at tt because its
 precharge left s close to its final level at the release. A start at or
 above the final level is what raises a false flag for a die just below its
 trip (own row ``powerup_ramp_near_trip``), so this version starts out from
@@ -559,60 +565,69 @@ Supply current
 --------------
 
 The supply current with the flag low is that of the settled operating
-point, so the idd bench solves it rather than a transient. The earlier
-bench ran the analog top over 10 ms with a largest step of 100 ns, which
-took 26 minutes at 27 °C in the last CI run and still had not settled: the analog part
-read 1.35 nA at 5 ms and 0.88 nA at 10 ms, against 0.24 nA settled. At
-125 °C the two agree (40.64 nA either way). An operating point solved on
-its own at −40 °C settled with blank high and a supply current flowing
-back into the source, and at 140 °C with the flag high, since the Schmitt
-input then lies between the two thresholds. The bench therefore solves the
-operating point at 125 °C, where it settles with flag and blank low, and
+point, so the idd bench solves it rather than a transient. The bench solves
+the operating point at 125 °C, where it settles with flag and blank low, and
 sweeps the temperature to the die's in steps of at most 5 °C, each point
-starting from the last. Steps of 1 °C gave 0.2428 nA for the analog part
-at 27 °C and tt, steps of 5 °C 0.2426 nA. It fails if the flag or blank is
-high at the die temperature.
+starting from the last. It fails if the flag or blank is high at the die
+temperature.
 
-Below about 15 °C at tt the sweep does not hold that state. In a run of the
-0 °C deck with 1 °C steps, points at 15 °C and from 4 °C down solved with
-blank at vdd and supply currents of up to 2 µA in either direction, each
-after gmin and source stepping, and the bench refused the run. The rows
-are at 27 and 125 °C, and ``make idd-sweep`` now runs from 27 to 140 °C.
+On the sense front end the sweep holds that state down to 70 °C at tt and
+then loses it: at 65 °C Newton's method did not converge from the 70 °C
+point, gmin and source stepping failed, and ngspice's transient fallback
+found the power-up state, with blank, pre and lost high and the precharge
+drawing 6.8 µA (a run by hand of the 60 °C deck of ``make idd-sweep`` with
+every start-up node saved). At 70 °C lost sat at 13 mV, far from its
+threshold, and no node of the start-up cell was near a switching point, so
+the jump is taken to be the solver's and not a state that the circuit
+reaches; this was not proven. The bench therefore refuses the 27 and 60 °C
+points, idd_27 (a stretch row) prints no figure on this version, and the
+sweep below has no point under 100 °C. A sweep in steps of 1 °C was started
+and stopped unfinished for lack of time. This stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature (°C)
-     - 27
-     - 60
      - 100
      - 125
      - 140
    * - idd_na (nA)
-     - 22.28
-     - 67.78
-     - 299.8
-     - 765.4
-     - 1509
+     - 297.8
+     - 756.3
+     - 1486.0
    * - Gates, logic_na (nA)
-     - 22.04
-     - 66.75
      - 294.0
      - 724.8
-     - 1228
+     - 1227.7
    * - Analog, analog_na (nA)
-     - 0.241
-     - 1.03
-     - 5.83
-     - 40.6
-     - 281.3
+     - 3.80
+     - 31.50
+     - 258.3
+   * - share_mirror_na
+     - 2.953
+     - 11.239
+     - 28.892
+   * - share_bias_na
+     - 0.164
+     - 0.682
+     - 1.517
+   * - share_schmitt_na
+     - 0.081
+     - 17.309
+     - 223.03
+   * - share_startup_na, share_watch_na
+     - 0.059, 0.058
+     - 0.229, 0.218
+     - 0.501, 0.462
 
-The figures come from ``make idd-sweep`` (``signoff sim
-signoff/gunlek.toml idd --corner tt --at temp=27,60,100,125,140``,
-extracted core, the search as its routed netlist). The transient bench of
-an earlier version gave 6.30 nA at −40 °C and 10.26 nA at 0 °C, of which
-the gates drew 5.72 and 9.55 nA; its analog part had not settled there
-either.
+The figures come from ``make idd-sweep`` on this version (``signoff sim
+signoff/gunlek.toml idd --corner tt --at temp=-40,27,60,100,125,140``,
+extracted leak_dac, mirror and bias, the search as its routed netlist, run
+with ``-j 2``); the −40 °C point was stopped unfinished after 25 minutes.
+The 125 °C figures agree with the CI run's ``idd_125``. The analog current
+at 125 °C fell from 40.6 to 31.5 nA with the sense front end: the mirror's
+share from 17.7 to 11.2 nA and the Schmitt trigger's from 20.9 to 17.3 nA. The bias cell
+draws 0.68 nA there and the code watch 0.22 nA.
 
 The search's gates are in idd_na as the routed netlist of the flow, 144
 cells. ``make`` converts the flow's 6_final.v with ``tools/gates_spice.py``
@@ -641,6 +656,10 @@ of 100 ns, and with a 100 ns edge.
 
 Shares of the analog current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table of this section is of the earlier front end (the CI run of
+c4737ac); the shares of this version at 100 to 140 °C are in the table
+above.
 
 The idd bench splits analog_na by block. benches/idd.py reads the
 ``gunlek`` subcircuit of cells/gunlek.spice and writes it into the run
@@ -726,16 +745,16 @@ this one agree (40.64 nA).
 Run time of CI
 --------------
 
-A clean-clone CI run of c4737ac took 1,137 s, against 2,427 s for 06a0def:
-the rows 788 s instead of 1,646 s and the planted faults 212 s instead of
-638 s. Three changes made the difference, none of which moved a met row.
-The idd bench solves operating points instead of a 10 ms transient (26
-minutes at 27 °C before). The trim search is clocked from a digital source
-instead of a pulse source, which cut the search at tt from 62,192 to
-20,980 time points and the trim bench to about 3 minutes, and the planted
-code_in fault reruns it at every corner. The supply_fall and
-supply_step_hold decks use Gear's rule at a largest step of 1 µs. Each
-change and the settings that failed are in the design failures below.
+The clean-clone CI run of ce36c54 (the sense front end) took 1,497 s with
+an empty HOME, while other runs of ``signoff sim`` shared the machine's
+cores: the rows 1,066 s and the planted faults of gunlek 270 s. It stopped
+after the gunlek configuration, whose ``core_late_quiet`` failed at slow,
+so the leak_dac and mirror configurations did not run in it. Before the
+sense front end, the clean-clone CI run of c4737ac took 1,137 s: the idd
+bench solves operating points instead of a 10 ms transient, the trim search
+is clocked from a digital source, and the supply_fall and supply_step_hold
+decks use Gear's rule at a largest step of 1 µs. Each of those changes and
+the settings that failed are in the design failures below.
 
 Trim logic
 ----------
@@ -1518,6 +1537,25 @@ Trim search stopped at a code change
    The search now runs with Gear's rule and trtol=1 at the same 1 µs largest
    step, and at tt, slow and fast it found codes 8, 6 and 11 with every trim
    row met.
+
+Restart cut short when vdd_core arrives late, at slow
+   In the clean-clone CI run of ce36c54, ``core_late_quiet`` failed at the
+   slow corner: with vdd_core arriving 1 ms after vdd and the die 5 °C below
+   the trip of code 7 (144.6 °C, 3.0 V), the flag that code 31 had raised
+   stayed at 3.0 V. A run by hand of the CI deck with the start-up nodes
+   saved showed edge_n pulsed to 10 mV and the restart latch set, but the
+   latch was cleared when rc passed 1.72 V, 1.28 V below vdd, by the full
+   detector (2/0.5 PMOS against 0.3/4 NMOS), before the start-up stage
+   flipped; blank never rose. A clear on the stage's own
+   output (sense) was tried once: the start-up bench then found no restart
+   at slow and 175 °C, and it was not landed. The row stands in
+   ``signoff/pending``; tt and fast are met.
+
+Idd sweep lost below 70 °C
+   On the sense front end the idd bench refuses its 27 °C point: the
+   operating-point sweep from 125 °C holds the settled state to 70 °C at tt
+   and then falls back to ngspice's transient operating point, which lands
+   in the power-up state (blank, pre and lost high). See Supply current.
 
 Power-up after a 1 µs ramp at 175 °C
    powerup_drive stopped with "timestep too small" on vdd at 90.5 µs at tt,

@@ -401,7 +401,9 @@ changes").
        and the trim bench follows it.
      - Own rows ``code_change_quiet`` (7, then 16 or 31, then 7 again),
        ``core_late_quiet`` (vdd_core 1 ms after vdd) and ``trim_exit_quiet``,
-       every corner.
+       every corner. ``core_late_quiet`` fails at slow (flag held at 3.0 V:
+       the restart latch is cleared before the start-up stage flips) and
+       stands in ``signoff/pending``.
    * - R24
      - The trimmed trip moved by 1.3 °C between 3.6 and 3.0 V at fast,
        because the units' bias followed vdd.

@@ -17,7 +17,8 @@ where code 0 trips at 177.9 °C, above the die. Code 0 trips at 173.9 and
 
 Outcome: unmet, out of reach. Every other power-up row is met on this
 version. With out starting from below, the time to cross VTH+ is about
-τ_s ln(1 / (1 − e^(−k ΔT))) after the release, which needs about 14 °C of
-overdrive for 200 µs at τ_s = 400 µs, and the crossing rows of code 0 (above
-165 °C at every crossing) leave 1 to 4 °C at the corners. The analysis is in
+τ ln(1 / (1 − e^(−k ΔT))) after the release, with an effective time
+constant τ of about 150 µs (the settling of s, of out and of vb after the
+precharge), which needs about 9 °C of overdrive for 200 µs, while the
+corners leave 1.1, 3.9 and −2.9 °C at 175 °C. The analysis is in
 the design notes, section "Power-up at the extreme codes and slow ramps".

@@ -1,6 +1,6 @@
 # Gunlek
 
-Gunlek is an over-temperature shutdown detector for an automotive gate-driver chip on IHP SG13G2. It raises `flag` when the die passes a trip point that is trimmed to 150 °C, and below that it draws almost nothing. The reverse leakage of n+ junctions is mirrored up by 32 into an rhigh resistor, whose voltage drives a Schmitt trigger. The junctions hang from NMOS cascodes whose gates sit on a bias made from leakage and held against vss, so a step or ripple of vdd moves no junction charge through the mirror; the blanking acts only at power-up, after a collapse or dip of vdd, and on a change of the applied code. No circuit in the analog path carries a bias current, so its supply current follows the leakage: 0.24 nA at 27 °C and 40.6 nA at 125 °C (extracted core, tt). The routed trim search's gates on vdd_core add 22.0 nA at 27 °C and 725 nA at 125 °C, so the detector draws 22.3 nA and 765 nA in all (rows idd_27 and idd_125, `signoff sim signoff/gunlek.toml idd --corner tt --at temp=27` and `temp=125`). The 27 °C figure misses the 20 nA stretch goal of idd_27. The trip point is set by the number of leakage units on the sense node, which a successive-approximation search trims with the die held at 150 °C.
+Gunlek is an over-temperature shutdown detector for an automotive gate-driver chip on IHP SG13G2. It raises `flag` when the die passes a trip point that is trimmed to 150 °C, and below that it draws almost nothing. The reverse leakage of n+ junctions is mirrored up by 32 into an rhigh resistor, whose voltage drives a Schmitt trigger. The junctions hang from NMOS cascodes whose gates sit on a bias made from leakage and held against vss, so a step or ripple of vdd moves no junction charge through the mirror; the blanking acts only at power-up, after a collapse or dip of vdd, and on a change of the applied code. No circuit in the analog path carries a bias current, so its supply current follows the leakage: 31.5 nA at 125 °C (extracted core, tt). The routed trim search's gates on vdd_core add 725 nA at 125 °C, so the detector draws 756 nA in all (row idd_125 of the CI run). At 27 °C the idd bench gives no figure on this version (see `signoff/pending`); the earlier front end drew 22.3 nA there, 0.24 nA of it analog. The trip point is set by the number of leakage units on the sense node, which a successive-approximation search trims with the die held at 150 °C.
 
 All analog circuits are hand-written SPICE on sg13_hv devices for a vdd of 3.0 to 3.6 V. The search is SystemVerilog on vdd_core (1.08 to 1.32 V), behind level shifters.
 
@@ -26,24 +26,24 @@ vdd ──┬──────────────────────�
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gunlek.toml` in the clean-clone CI run of c4737ac, which took 19 minutes in all (the rows 788 s, the planted faults 212 s). leak_dac and mirror are drawn and simulated as extracted ("extracted core"); the other blocks are schematics, and the search runs in d_cosim, or as standard cells in the idd bench. The search finds code 7 at tt, 6 at slow and 9 at fast. Rows marked pending are unmet, with the reason and the best figure in `signoff/pending`; a row with no figure in a column had a run at that corner that stopped or missed, and where one of a row's runs stopped, the run records no figure for that row at all, so its figures are in its pending reason. The supply transients (a step of vdd with the flag high, slow power-up ramps) and power-up at code 0 are the open items, with three recorded attempts in doc/design_notes.rst. The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio), `signoff run signoff/mirror.toml` (row gain) and `signoff run signoff/bias.toml` (row vb_supply), each with DRC, LVS and its row on the extracted netlist. leak_dac is 25,959 µm² (290.4 × 89.4 µm), mirror 1,697 µm² (93.7 × 18.1 µm) and bias 2,300 µm² (64.6 × 35.6 µm), CELL.area_um2 of those runs. CI runs the same benches through `signoff run`, with the planted faults.
+Every figure below comes from `signoff run signoff/gunlek.toml` in the clean-clone CI run of ce36c54, which took 1,497 s with an empty HOME and stopped after gunlek, whose core_late_quiet row failed at slow before it was listed in `signoff/pending`, so leak_dac and mirror did not run in it. leak_dac, mirror and bias are drawn and simulated as extracted ("extracted core"); the other blocks, code_watch among them, are schematics, and the search runs in d_cosim, or as standard cells in the idd bench. The search finds code 8 at tt, 6 at slow and 11 at fast. Rows marked pending are unmet, with the reason and the best figure in `signoff/pending`; a row with no figure in a column had a run at that corner that stopped or gave no value, and where one of a row's runs gave no value, the run records no figure for that row at all, so its figures are in its pending reason. The open items are power-up at code 0 (out of reach, with three recorded attempts), vdd_core arriving after vdd at the slow corner, and the idd bench's 27 °C point, which the operating-point sweep does not reach on this version (idd_27 is a stretch row and prints no figure). The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio), `signoff run signoff/mirror.toml` (row gain) and `signoff run signoff/bias.toml` (row vb_supply), each with DRC, LVS and its row on the extracted netlist. CI runs the same benches through `signoff run`, with the planted faults.
 
 Rows of the specification:
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| trimmed_trip_tt | 147 to 153 degC | 151.4 (temp=150) |  |  | extracted core | met |
-| trimmed_trip | 147 to 153 degC | 151.4 (temp=150) | 151.3 (temp=150) | 151.1 (temp=150) | extracted core | met |
-| trimmed_trip_stretch | 148.5 to 151.5 degC | 151.4 (temp=150) | 151.3 (temp=150) | 151.1 (temp=150) | extracted core | met (stretch) |
-| midcode_sigma | ≤ 2.0 degC | 0.6435 (sigma of 40 samples) |  |  | extracted core | met |
-| code0_trip | ≥ 165 degC | 172.1 | 170.4 | 174.9 | extracted core | met |
-| code31_trip | ≤ 140 degC | 132.1 | 131.1 | 135.1 | extracted core | met |
-| hysteresis | 8 to 16 degC | 14.03 (temp=150) | 13.72 (temp=150) | 13.99 (temp=150) | extracted core | met |
-| idd_125 | ≤ 2000 nA | 621.5 (temp=125) |  |  | extracted core | met |
-| idd_27 | ≤ 20 nA | 18.18 (temp=27) |  |  | extracted core | met (stretch) |
-| powerup_quiet | ≤ 0.3 V | 0.003478 (temp=-40), 0.004121 (temp=125) | 0.003349 (temp=-40), 0.003909 (temp=125) | 0.00368 (temp=-40), 0.004371 (temp=125) | extracted core | met |
-| powerup_trip | ≤ 200 us | 100.3 (temp=175) | 110.6 (temp=175) | 89.72 (temp=175) | extracted core | met |
-| model_agreement | -2 to 2 degC | 0.3041 | 0.3832 | -0.4629 | extracted core | met |
+| trimmed_trip_tt | 147 to 153 degC | 150.3 (temp=150) |  |  | extracted core | met |
+| trimmed_trip | 147 to 153 degC | 150.3 (temp=150) | 151.1 (temp=150) | 150.8 (temp=150) | extracted core | met |
+| trimmed_trip_stretch | 148.5 to 151.5 degC | 150.3 (temp=150) | 151.1 (temp=150) | 150.8 (temp=150) | extracted core | met (stretch) |
+| midcode_sigma | ≤ 2.0 degC | 0.7203 (sigma of 40 samples) |  |  | extracted core | met |
+| code0_trip | ≥ 165 degC | 173.9 | 171.1 | 177.9 | extracted core | met |
+| code31_trip | ≤ 140 degC | 132.4 | 128.6 | 136.6 | extracted core | met |
+| hysteresis | 8 to 16 degC | 13.9 (temp=150) | 14.19 (temp=150) | 13.2 (temp=150) | extracted core | met |
+| idd_125 | ≤ 2000 nA | 756.3 (temp=125) |  |  | extracted core | met |
+| idd_27 | ≤ 20 nA |  |  |  | none | not measured |
+| powerup_quiet | ≤ 0.3 V | 0.003256 (temp=-40), 0.002999 (temp=125) | 0.003086 (temp=-40), 0.002778 (temp=125) | 0.003463 (temp=-40), 0.003315 (temp=125) | extracted core | met |
+| powerup_trip | ≤ 200 us | 95.4 (temp=175) | 107.4 (temp=175) | 80.47 (temp=175) | extracted core | met |
+| model_agreement | -2 to 2 degC | -0.09381 | 0.06592 | -0.07518 | extracted core | met |
 | logic_bench | ≤ 0 | 0 |  |  | configured | met |
 | logic_reset | ≤ 0 | 0 |  |  | configured | met |
 | flow_routed | ≤ 0 | 0 |  |  | configured | met |
@@ -56,32 +56,41 @@ The project's own rows:
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| powerup_trip_nocore | ≤ 200 us | 85.73 (temp=175 vdd_core=0) | 96.78 (temp=175 vdd_core=0) | 72.98 (temp=175 vdd_core=0) | extracted core | met |
-| powerup_trip_norst | ≤ 200 us | 100.3 (temp=175) | 110.6 (temp=175) | 89.72 (temp=175) | extracted core | met |
-| trimmed_trip_3v0 | 147 to 153 degC | 152.1 (temp=150) | 151.4 (temp=150) | 152.4 (temp=150) | extracted core | met |
-| trimmed_trip_3v6 | 147 to 153 degC | 150.6 (temp=150) | 149.6 (temp=150) | 151.1 (temp=150) | extracted core | met |
-| trim_found_above | ≥ 150 degC | 151.4 (temp=150) | 151.3 (temp=150) | 151.1 (temp=150) | extracted core | met |
-| trim_next_below | ≤ 150 degC | 149.6 (temp=150) | 149.8 (temp=150) | 149.9 (temp=150) | extracted core | met |
+| powerup_trip_nocore | ≤ 200 us | 87.67 (temp=175 vdd_core=0) | 99.3 (temp=175 vdd_core=0) | 73.61 (temp=175 vdd_core=0) | extracted core | met |
+| powerup_blank_end | ≤ 200 us | 115.4 (temp=-40), 83.39 (temp=125), 75.83 (temp=175) | 132 (temp=-40), 96.21 (temp=125), 87.67 (temp=175) | 94.83 (temp=-40), 68.12 (temp=125), 61.86 (temp=175) | extracted core | met |
+| powerup_trip_norst | ≤ 200 us | 95.4 (temp=175) | 107.4 (temp=175) | 80.46 (temp=175) | extracted core | met |
+| trimmed_trip_3v0 | 147 to 153 degC | 150.1 (temp=150) | 151.1 (temp=150) | 150.6 (temp=150) | extracted core | met |
+| trimmed_trip_3v6 | 147 to 153 degC | 150.4 (temp=150) | 151.4 (temp=150) | 150.9 (temp=150) | extracted core | met |
+| trim_found_above | ≥ 150 degC | 150.3 (temp=150) | 151.1 (temp=150) | 150.8 (temp=150) | extracted core | met |
+| trim_next_below | ≤ 150 degC | 149.2 (temp=150) | 149.6 (temp=150) | 149.4 (temp=150) | extracted core | met |
 | trim_code_error | 0 to 0 | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | extracted core | met |
 | trim_flag_at_done | -0.3 to 0.3 V | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | extracted core | met |
-| gmin_shift | ≤ 5 % | 0.2953 | 0.3539 | 0.2558 | extracted core | met |
-| dump_offset | ≤ 20 mV | 7.645 | 6.933 | 8.115 | extracted core | met |
-| reset_window | ≤ 448 us | 391.3 | 439 | 352.5 | extracted core | met |
+| trim_exit_quiet | ≤ 0.3 V | 0 (temp=150) | 0 (temp=150) | 0 (temp=150) | extracted core | met |
+| gmin_shift | ≤ 5 % | 0.248 | 1.696 | 0.088 | extracted core | met |
+| dump_offset | ≤ 20 mV | 1.178 | 0.619 | 2.149 | extracted core | met |
+| reset_window | ≤ 448 us | 75.08 | 66.45 | 91.77 | extracted core | met |
 | schmitt_supply | -3 to 3 % | 0.008238 (temp=150) | -0.007825 (temp=150) | 0.01722 (temp=150) | schematic | met |
-| schmitt_ratio | 1.9 to 3.5 | 2.632 (temp=150) | 2.683 (temp=150) | 2.556 (temp=150) | schematic | met |
-| blanking_125 | ≥ 50 us | 81.05 (temp=125) | 93.14 (temp=125) | 66.24 (temp=125) | schematic | met |
-| blanking_175 | ≤ 120 us | 73.84 (temp=175) | 85.01 (temp=175) | 60.3 (temp=175) | schematic | met |
-| supply_step_quiet | ≤ 0.3 V | 1.479e-06 (step_v=0.3 temp=125), 1.733e-06 (step_v=0.3 temp=140), 1.444e-06 (step_v=0.6 temp=125), 1.678e-06 (step_v=0.6 temp=140) | 1.397e-06 (step_v=0.3 temp=125), 1.19e-06 (step_v=0.3 temp=140), 1.329e-06 (step_v=0.6 temp=125), 1.48e-06 (step_v=0.6 temp=140) | 1.439e-06 (step_v=0.3 temp=125), 2.008e-06 (step_v=0.3 temp=140), 1.979e-06 (step_v=0.6 temp=125), 2.134e-06 (step_v=0.6 temp=140) | extracted core | met |
-| supply_step_quiet_fall | ≤ 0.3 V | 1.881e-07 (temp=125), 4.076e-07 (temp=140) | 1.071e-07 (temp=125), 2.358e-07 (temp=140) | 4.216e-07 (temp=125), 8.625e-07 (temp=140) | extracted core | met |
-| supply_step_hold | ≥ 0 V |  |  |  | none | pending: not met, three attempts recorded in doc/design_notes.rst: the landed start-up re-blanks on a rise and clears a high flag, and a -0.6 V fall starves the mirror; lowest flag less vdd/2 with the die 5 degC above the trip of code 7 is -1.65, -1.80 and -1.50 V at slow and fast (+0.3, +0.6, -0.6 V), -1.65 and -1.50 V at tt, where the +0.6 V run stops the solver at 154 us; best figure attempt 3 at tt, at least +1.499 V on all three steps, which missed power-up rows and did not land; open item a precharge that ends on the mirror's current rather than a timer |
-| supply_step_hold_175 | ≥ 0 V | -1.65 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | -1.65 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | -1.65 (step_v=0.3 temp=175), -1.8 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | extracted core | pending: not met, same fix as supply_step_hold: at 175 degC the -0.6 V fall holds the flag (+1.50 V at every corner) but a rise re-blanks and clears it (-1.65 and -1.80 V for +0.3 and +0.6 V at every corner); attempt 3 held +0.6 and -0.6 V at tt (+1.4999 V) and stopped the solver on +0.3 V |
-| powerup_ramp_quiet | ≤ 0.3 V |  |  |  | none | pending: not met: a 1 ms ramp raises a false flag at 125 degC at tt (3.28 V, from 507 us), and the 1 ms ramps at -40 degC (tt, slow, fast), at 125 degC (slow) and the 1 us ramp at 125 degC (fast) stop the solver with timestep too small on vdd at a blanking edge; 1 us ramps elsewhere stay below 4.1 mV; part of the supply-transient fix, three attempts recorded in doc/design_notes.rst |
-| powerup_ramp_trip | ≤ 200 us |  |  |  | none | pending: not met at fast: the 1 ms ramp at 175 degC stops the solver with timestep too small on vdd at 641 us; tt 95.7 and 18.7 us, slow 105.2 and 0 us, fast 93.9 us (1 us ramp); part of the supply-transient fix |
-| powerup_trip_code0 | ≤ 200 us | 444.1 (code=0 temp=175 window=1m) | 464 (code=0 temp=175 window=1m) | 628 (code=0 temp=175 window=1m) | extracted core | pending: not met: the flag rises at 444, 464 and 628 us at tt, slow and fast (best figures of this version); code 0 trips at 172.1, 170.4 and 174.9 degC, so the die at 175 degC has 2.9, 4.6 and 0.1 degC of overdrive, and at fast no threshold detector answers 0.1 degC within 200 us; at tt and slow the precharge leaves s starved when blank ends, which attempt 2 of the supply-transient fix avoided (97.2 us at tt) but it did not land; three attempts in doc/design_notes.rst |
-| powerup_trip_code31 | ≤ 200 us | 85.62 (code=31 temp=175) | 96.74 (code=31 temp=175) | 72.99 (code=31 temp=175) | extracted core | met |
-| powerup_trip_code31_overdrive | ≤ 200 us | 148.5 (above_trip_c=25 code=31) | 160.5 (above_trip_c=25 code=31) | 121.4 (above_trip_c=25 code=31) | extracted core | met |
+| schmitt_ratio | 1.9 to 3.5 | 2.782 (temp=150) | 2.872 (temp=150) | 2.666 (temp=150) | schematic | met |
+| blanking_125 | ≥ 50 us | 82.77 (temp=125) | 95.18 (temp=125) | 67.78 (temp=125) | schematic | met |
+| blanking_175 | ≤ 120 us | 75.58 (temp=175) | 87.11 (temp=175) | 61.82 (temp=175) | schematic | met |
+| supply_step_quiet | ≤ 0.3 V | 3.16e-07 (step_v=0.3 temp=125), 5.415e-07 (step_v=0.3 temp=140), 4.696e-07 (step_v=0.6 temp=125), 7.026e-07 (step_v=0.6 temp=140) | 2.428e-07 (step_v=0.3 temp=125), 3.772e-07 (step_v=0.3 temp=140), 4.051e-07 (step_v=0.6 temp=125), 5.475e-07 (step_v=0.6 temp=140) | 5.272e-07 (step_v=0.3 temp=125), 9.671e-07 (step_v=0.3 temp=140), 6.716e-07 (step_v=0.6 temp=125), 1.118e-06 (step_v=0.6 temp=140) | extracted core | met |
+| supply_step_quiet_fall | ≤ 0.3 V | 1.791e-07 (temp=125), 4.05e-07 (temp=140) | 9.831e-08 (temp=125), 2.258e-07 (temp=140) | 4.216e-07 (temp=125), 8.62e-07 (temp=140) | extracted core | met |
+| supply_step_hold | ≥ 0 V | 1.5 (above_trip_c=5 step_v=0.3), 1.5 (above_trip_c=5 step_v=0.6), 1.5 (above_trip_c=5 step_v=-0.6) | 1.5 (above_trip_c=5 step_v=0.3), 1.5 (above_trip_c=5 step_v=0.6), 1.5 (above_trip_c=5 step_v=-0.6) | 1.5 (above_trip_c=5 step_v=0.3), 1.5 (above_trip_c=5 step_v=0.6), 1.5 (above_trip_c=5 step_v=-0.6) | extracted core | met |
+| supply_step_hold_175 | ≥ 0 V | 1.5 (step_v=0.3 temp=175), 1.5 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | 1.5 (step_v=0.3 temp=175), 1.5 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | 1.5 (step_v=0.3 temp=175), 1.5 (step_v=0.6 temp=175), 1.5 (step_v=-0.6 temp=175) | extracted core | met |
+| powerup_ramp_quiet | ≤ 0.3 V | 0.003424 (ramp=1u temp=-40), 0.003203 (ramp=1u temp=125), 0.002919 (ramp=1m temp=-40), 0.006235 (ramp=1m temp=125) | 0.003258 (ramp=1u temp=-40), 0.003035 (ramp=1u temp=125), 0.002747 (ramp=1m temp=-40), 0.004483 (ramp=1m temp=125) | 0.00363 (ramp=1u temp=-40), 0.003418 (ramp=1u temp=125), 0.003127 (ramp=1m temp=-40), 0.009079 (ramp=1m temp=125) | extracted core | met |
+| powerup_ramp_near_trip | ≤ 0.3 V | 0.01225 (above_trip_c=-3 code=7 ramp=1m) | 0.007954 (above_trip_c=-3 code=7 ramp=1m) | 0.01956 (above_trip_c=-3 code=7 ramp=1m) | extracted core | met |
+| powerup_ramp_trip | ≤ 200 us | 89.69 (ramp=1u temp=175), 0 (ramp=1m temp=175) | 101.3 (ramp=1u temp=175), 26.97 (ramp=1m temp=175) | 75.07 (ramp=1u temp=175), 0 (ramp=1m temp=175) | extracted core | met |
+| powerup_trip_code0 | ≤ 200 us |  |  |  | none | pending: not met, out of reach by the analysis and three attempts in doc/design_notes.rst (Power-up at code 0): code 0 trips at 173.9, 171.1 and 177.9 degC on the extracted core at tt, slow and fast, so the die at 175 degC has 1.1 and 3.9 degC of overdrive at tt and slow and none at fast, and a threshold detector whose input settles with a 60 to 90 us time constant needs at least 5 degC to answer within 200 us; best figures of the sense front end 466 and 392 us at tt and slow (powerup_drive, extracted leak_dac, mirror and bias), no rise at fast |
+| powerup_trip_code31 | ≤ 200 us | 87.67 (code=31 temp=175) | 99.3 (code=31 temp=175) | 73.61 (code=31 temp=175) | extracted core | met |
+| powerup_trip_code31_overdrive | ≤ 200 us | 140.9 (above_trip_c=25 code=31) | 164.2 (above_trip_c=25 code=31) | 104.2 (above_trip_c=25 code=31) | extracted core | met |
+| code_change_quiet | ≤ 0.3 V | 1.549e-06 (code_from=16), 1.55e-06 (code_from=31) | 1.041e-06 (code_from=16), 1.041e-06 (code_from=31) | 2.632e-06 (code_from=16), 2.633e-06 (code_from=31) | extracted core | met |
+| core_late_quiet | ≤ 0.3 V | 1.55e-06 | 3 | 2.633e-06 | extracted core | pending: not met at slow: with vdd_core arriving 1 ms after vdd and the die 5 degC below the trip of code 7 (144.6 degC), the flag stays at 3.0 V after code 7 arrives; the code watch pulses edge_n and sets the restart latch, but the latch is cleared when rc passes about 1.72 V, 1.28 V below vdd, before the start-up stage flips at slow and 3.0 V, so no blanking follows (a run by hand of the CI deck with the start-up nodes saved); tt and fast met (1.5 uV); a clear on the stage's own output, tried once, stopped the start-up bench's restart at slow and 175 degC and was not landed |
+| supply_ripple_hold | ≥ 0 V | 1.625 (above_trip_c=5 ripple_hz=1000 ripple_v=0.1), 1.575 (above_trip_c=5 ripple_hz=1000 ripple_v=0.3), 1.625 (above_trip_c=5 ripple_hz=100000 ripple_v=0.1), 1.575 (above_trip_c=5 ripple_hz=100000 ripple_v=0.3) | 1.625 (above_trip_c=5 ripple_hz=1000 ripple_v=0.1), 1.575 (above_trip_c=5 ripple_hz=1000 ripple_v=0.3), 1.625 (above_trip_c=5 ripple_hz=100000 ripple_v=0.1), 1.575 (above_trip_c=5 ripple_hz=100000 ripple_v=0.3) | 1.625 (above_trip_c=5 ripple_hz=1000 ripple_v=0.1), 1.575 (above_trip_c=5 ripple_hz=1000 ripple_v=0.3), 1.625 (above_trip_c=5 ripple_hz=100000 ripple_v=0.1), 1.575 (above_trip_c=5 ripple_hz=100000 ripple_v=0.3) | extracted core | met |
+| supply_ripple_quiet | ≤ 0.3 V | 1.098e-06 (above_trip_c=-5 ripple_hz=1000 ripple_v=0.1), 2.153e-06 (above_trip_c=-5 ripple_hz=1000 ripple_v=0.3), 1.099e-06 (above_trip_c=-5 ripple_hz=100000 ripple_v=0.1), 2.159e-06 (above_trip_c=-5 ripple_hz=100000 ripple_v=0.3) | 8.181e-07 (above_trip_c=-5 ripple_hz=1000 ripple_v=0.1), 1.921e-06 (above_trip_c=-5 ripple_hz=1000 ripple_v=0.3), 8.189e-07 (above_trip_c=-5 ripple_hz=100000 ripple_v=0.1), 1.927e-06 (above_trip_c=-5 ripple_hz=100000 ripple_v=0.3) | 1.891e-06 (above_trip_c=-5 ripple_hz=1000 ripple_v=0.1), 2.9e-06 (above_trip_c=-5 ripple_hz=1000 ripple_v=0.3), 1.893e-06 (above_trip_c=-5 ripple_hz=100000 ripple_v=0.1), 2.905e-06 (above_trip_c=-5 ripple_hz=100000 ripple_v=0.3) | extracted core | met |
+| supply_step_small_quiet | ≤ 0.3 V | 7.366e-07 (below_trip_c=1 step_v=0.05), 8.807e-07 (below_trip_c=1 step_v=0.3), 4.601e-07 (below_trip_c=10 step_v=0.05), 5.994e-07 (below_trip_c=10 step_v=0.3) | 3.839e-07 (below_trip_c=1 step_v=0.05), 5.34e-07 (below_trip_c=1 step_v=0.3), 2.341e-07 (below_trip_c=10 step_v=0.05), 3.814e-07 (below_trip_c=10 step_v=0.3) | 1.755e-06 (below_trip_c=1 step_v=0.05), 1.892e-06 (below_trip_c=1 step_v=0.3), 1.14e-06 (below_trip_c=10 step_v=0.05), 1.271e-06 (below_trip_c=10 step_v=0.3) | extracted core | met |
+| supply_dip_quiet | ≤ 0.3 V | 2.214e-06 (dip_v=1.5), 1.051e-06 (dip_v=2.5) | 1.742e-06 (dip_v=1.5), 7.351e-07 (dip_v=2.5) | 3.262e-06 (dip_v=1.5), 1.924e-06 (dip_v=2.5) | extracted core | met |
 
-Generated by tools/results_table.py from the values of `signoff run signoff/gunlek.toml in the clean-clone CI run of c4737ac`.
+Generated by tools/results_table.py from the values of `signoff run signoff/gunlek.toml in the clean-clone CI run of ce36c54`.
 
 ## Blocks
 
@@ -119,21 +128,24 @@ An output pin that the Verilog leaves unconnected (the clock tree's dummy loads)
 
 The gates run on vdd_core in `benches/idd_logic.cir` as in operation: the clock stopped, trim_en low, code_in 16, and rst_n pulsed at power-up with a 10 ns edge. They run a 2 ms transient in a deck of their own, whose current is `logic_na`. The analog deck (`benches/idd.sp`) solves the settled operating point instead of a transient, because at 27 °C the sense node still moved after 10 ms. It starts at 125 °C, where the operating point settles with flag and blank low, and sweeps the temperature to the die's in steps of at most 5 °C.
 
-Before the analog deck runs, `benches/idd.py` reads the `gunlek` subcircuit of `cells/gunlek.spice` and writes it into the run folder with a 0 V source in series with the vdd and the vdd_core pin of every instance, so the split follows any change of the top. Each share is named after its instance without the leading x: `share_mirror_na` is the mirror's current from vdd and `share_shift4_core_na` the current of xshift4 from vdd_core. A resistor or other element wired to a supply outside an instance stops the bench, while capacitors may stay on the rails. The shares must add up to `analog_na` within 0.05 pA (half the last digit of `idd_na`), or the bench fails, and `share_residual_na` prints what they leave. `idd_na` is `analog_na` plus `logic_na`. At tt (extracted core, `signoff sim signoff/gunlek.toml idd --corner tt --at temp=27` and `temp=125`):
+Before the analog deck runs, `benches/idd.py` reads the `gunlek` subcircuit of `cells/gunlek.spice` and writes it into the run folder with a 0 V source in series with the vdd and the vdd_core pin of every instance, so the split follows any change of the top. Each share is named after its instance without the leading x: `share_mirror_na` is the mirror's current from vdd and `share_shift4_core_na` the current of xshift4 from vdd_core. A resistor or other element wired to a supply outside an instance stops the bench, while capacitors may stay on the rails. The shares must add up to `analog_na` within 0.05 pA (half the last digit of `idd_na`), or the bench fails, and `share_residual_na` prints what they leave. `idd_na` is `analog_na` plus `logic_na`. At tt and 125 °C (extracted core, row idd_125 of the CI run of ce36c54):
 
-| Figure | 27 °C | 125 °C |
-|---|---|---|
-| logic_cells | 144 | 144 |
-| logic_na | 22.0412 | 724.7770 |
-| analog_na | 0.2406 | 40.6383 |
-| share_mirror_na | 0.2309 | 17.6761 |
-| share_schmitt_na | 0.0013 | 20.9297 |
-| share_startup_na | 0.0009 | 0.2312 |
-| share_dac_na | 0.0001 | 0.0226 |
-| Six lvl_up shifters, vdd and vdd_core | 0.0071 | 1.6881 |
-| share_shift_flag_core_na | 0.0002 | 0.0906 |
-| idd_na | 22.2818 | 765.4153 |
+| Figure | 125 °C |
+|---|---|
+| logic_cells | 144 |
+| logic_na | 724.7770 |
+| analog_na | 31.4999 |
+| share_mirror_na | 11.2388 |
+| share_schmitt_na | 17.3089 |
+| share_bias_na | 0.6824 |
+| share_startup_na | 0.2293 |
+| share_watch_na (code_watch) | 0.2183 |
+| share_dac_na | 0.0433 |
+| Six lvl_up shifters, vdd and vdd_core | 1.6882 |
+| share_shift_flag_core_na | 0.0906 |
+| idd_na | 756.2769 |
 
+At 27 °C the bench refuses its run on this version (see `signoff/pending`).
 doc/design_notes.rst (Supply current) lists every share.
 
 ## Ports
@@ -199,4 +211,4 @@ The format of that file is given in `model/dies.py`.
 - doc/design_notes.rst: the measured quantities against the plan's estimates, and each design failure with its cause and fix.
 - doc/design_review.rst: the review findings, each with its fix and the test or run that covers it.
 - doc/leak_dac.png, doc/mirror.png and doc/bias.png: the drawn core, generated by `layout/draw.py`.
-- doc/flag_vs_temp.png (the flag over temperature at the trimmed code, rising and falling), doc/trip_vs_code.png (the rising trip of every code, model and transistors), doc/idd_vs_temp.png (the supply current with the flag low from −40 to 140 °C) and doc/powerup.png (a power-up at 175 °C): generated by `tools/plots.py` from `make plot-runs`, `make idd-sweep` and `signoff sim signoff/gunlek.toml powerup --corner tt --out build/plots/powerup.tt`, whose deck writes `powerup.dat` (time, v(vdd), v(flag)). `tools/plots.py --help` names the files that each plot reads.
+- doc/flag_vs_temp.png (the flag over temperature at the trimmed code, rising and falling), doc/trip_vs_code.png (the rising trip of every code, model and transistors), doc/idd_vs_temp.png (the supply current with the flag low from 27 to 140 °C, of the earlier front end: the sweep of this version has no point under 100 °C, see `signoff/pending`) and doc/powerup.png (a power-up at 175 °C): generated by `tools/plots.py` from `make plot-runs`, `make idd-sweep` and `signoff sim signoff/gunlek.toml powerup --corner tt --out build/plots/powerup.tt`, whose deck writes `powerup.dat` (time, v(vdd), v(flag)). `tools/plots.py --help` names the files that each plot reads.
