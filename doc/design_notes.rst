@@ -12,10 +12,11 @@ front end.
 Measured against the plan
 -------------------------
 
-The ``block`` bench runs leak_dac, mirror and rload together at code 8
+The ``block`` bench runs leak_dac, mirror, bias and rload together at code 8
 (10 units on s) and prints the quantities that the plan estimated by hand.
-Its columns come from ``signoff sim signoff/gunlek.toml block`` at each
-corner, extracted core.
+Its columns come from the clean-clone CI run of ce36c54 (``signoff run
+signoff/gunlek.toml``, block bench at each corner, extracted leak_dac,
+mirror and bias).
 
 .. list-table::
    :header-rows: 1
@@ -27,60 +28,70 @@ corner, extracted core.
      - fast
    * - Unit current at 27 °C (fA)
      - 19
-     - 392
-     - 322
-     - 439
+     - 109
+     - 122
+     - 79
    * - Its change with gmin and rshunt cut tenfold (%)
      - under 5
-     - 0.30
-     - 0.35
-     - 0.26
+     - 0.25
+     - 1.70
+     - 0.09
    * - Unit current at 150 °C (pA)
      - 147
-     - 144.6
-     - 136.9
-     - 152.0
+     - 92.2
+     - 95.2
+     - 89.9
    * - Slope of ln(I_u R_L), 140 to 160 °C (1/K)
      - 0.079
-     - 0.0677
-     - 0.0697
-     - 0.0662
+     - 0.0684
+     - 0.0674
+     - 0.0693
    * - R_L at 150 °C (MΩ)
      - 34
-     - 27.1
-     - 33.8
-     - 20.3
+     - 40.5
+     - 50.6
+     - 30.4
    * - Junction capacitance of s, 10 units (pF)
      - 1.5
-     - 1.48
-     - 1.64
-     - 1.33
+     - 1.20
+     - 1.28
+     - 1.11
    * - Total capacitance of s (pF)
      - 3
-     - 1.94
-     - 2.10
-     - 1.78
+     - 1.18
+     - 1.22
+     - 1.11
    * - τ_s at 150 °C, code 8 (µs)
      - 115 to 200
-     - 198
-     - 229
-     - 172
+     - 47.4
+     - 47.1
+     - 46.8
    * - τ_s at 150 °C, code 0 (µs)
      -
-     - 391
-     - 439
-     - 353
+     - 75.1
+     - 66.5
+     - 91.8
    * - Mirror gain at 150 °C
      - 32
-     - 31.88
-     - 31.75
-     - 32.00
+     - 31.90
+     - 31.91
+     - 31.65
+   * - s, d and vb at 150 °C (V)
+     -
+     - 1.643, 1.642, 2.283
+     - 1.616, 1.615, 2.306
+     - 1.694, 1.692, 2.286
 
-The unit leaks twenty times the plan's estimate at 27 °C, because its
+The unit leaks several times the plan's estimate at 27 °C, because its
 junctions are combs (see the trim span below) and the edge junction's
-generation current dominates there. At 150 °C the estimate holds within 2 %.
-R_L is smaller than planned because the Schmitt trigger's VTH+ is 1.21 V
-instead of 1.65 V.
+generation current dominates there. At 150 °C the unit leaks 92 pA, below
+the plan's 147 pA, because s now sits near 1.64 V, held from vb, instead of
+two stack voltages below vdd, so the units see less reverse bias. τ_s at
+code 8 fell from about 200 µs to 47 µs with the sense cascode; why the
+bench's total capacitance of s comes out below its junction part was not
+traced.
+R_L is larger than planned because the Schmitt trigger's VTH+ is 1.21 V
+instead of 1.65 V and the unit current is lower.
 
 Trim span and the crossings
 ---------------------------
@@ -210,14 +221,17 @@ which the search visits only in its first trials.
 Reset window and sample
 -----------------------
 
-τ_s at code 0 is 439 µs at the slow corner (extracted core), so 5 τ_s is
-2.2 ms. The 112-cycle window of the first design covered 2.5 τ_s there. A
-trial is now 288 cycles: 224 cycles of reset (2.24 ms) and 64 cycles
-(640 µs) before the sample. The own row ``reset_window`` holds τ_s at code 0
-to a fifth of the window at every corner. The whole search takes 17.3 ms at
-100 kHz.
+On the earlier front end τ_s at code 0 was 439 µs at the slow corner, so
+5 τ_s was 2.2 ms, and the 112-cycle window of the first design covered
+2.5 τ_s there. A trial is now 288 cycles: 224 cycles of reset (2.24 ms) and
+64 cycles (640 µs) before the sample. The own row ``reset_window`` holds
+τ_s at code 0 to a fifth of the window at every corner. With the sense
+cascode τ_s at code 0 is 75, 66 and 92 µs at tt, slow and fast (CI run of
+ce36c54), so the window now covers more than 24 τ_s; it was kept, since the
+search takes 17.3 ms at 100 kHz either way and the sample's margin grows.
 
-The 64 cycles after the release are needed because releasing out kicks s.
+On the earlier front end the 64 cycles after the release were needed
+because releasing out kicks s.
 The 32 output cascodes couple out's rise of about 1.3 V into s through
 roughly 7 fF of gate-drain overlap, s steps up by about 4 mV and returns
 with τ_s, and out settles with it. With 16 and then 32 cycles before the
