@@ -1561,8 +1561,10 @@ Restart cut short when vdd_core arrives late, at slow
    latch was cleared when rc passed 1.72 V, 1.28 V below vdd, by the full
    detector (2/0.5 PMOS against 0.3/4 NMOS), before the start-up stage
    flipped; blank never rose. A clear on the stage's own
-   output (sense) was tried once: the start-up bench then found no restart
-   at slow and 175 °C, and it was not landed. The row stands in
+   output (sense) was tried: in one run of the start-up bench at slow and
+   175 °C the restart did not come, and in a second run of the same cells
+   (``--at temp=175``) it did, with rc reaching 1.81 V; the clear races the
+   stage's regeneration, so it was not landed. The row stands in
    ``signoff/pending``; tt and fast are met.
 
 Idd sweep lost below 70 °C
