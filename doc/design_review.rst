@@ -280,8 +280,8 @@ Review of the changed start-up
 ------------------------------
 
 Attempt 1 at the supply transients (the flag hold, the fall detector and
-the re-bias switch) was reviewed before sign-off by a reviewer who had only
-the specification and the changed circuit, and who ran attack decks on a
+the re-bias switch) was reviewed before sign-off by a review given only
+the specification and the changed circuit, which ran attack decks on a
 copy of it at tt (schematic core, about 23 runs). Attempt 1 did not land,
 so these findings stand against it. The same attack cases ran on attempt 3
 at tt: S1 still held (the flag never rose in 1.5 ms), S2's single step left
@@ -434,10 +434,10 @@ changes").
 Review of the new front end
 ---------------------------
 
-Before the new cells were drawn, a reviewer who had only the specification
-and the changed circuits ran attack decks on a copy of the schematics (34
-runs, tt, slow and fast) and reported the cases below. The cases that the
-reviewer ran without a fault were power-up over 10 µs at 147, 149.5 and
+Before the new cells were drawn, a review given only the specification and
+the changed circuits ran attack decks on a copy of the schematics (34 runs,
+tt, slow and fast) and reported the cases below. The cases that it ran
+without a fault were power-up over 10 µs at 147, 149.5 and
 150 °C, 1 ms ramps at −40 and 175 °C, a 3.0 to 3.6 V step in 1 µs at
 148 °C, a 20 kHz ripple of 0.6 V, dips to 2.5 and 2.0 V at 145 °C, code
 changes 8 to 4 to 8 at 155 °C, a vdd_core dropout of 1 ms, the supply
