@@ -763,7 +763,11 @@ The clean-clone CI run of ce36c54 (the sense front end) took 1,497 s with
 an empty HOME, while other runs of ``signoff sim`` shared the machine's
 cores: the rows 1,066 s and the planted faults of gunlek 270 s. It stopped
 after the gunlek configuration, whose ``core_late_quiet`` failed at slow,
-so the leak_dac and mirror configurations did not run in it. Before the
+so the leak_dac and mirror configurations did not run in it. The clean-clone CI run of
+1490875, with that row listed in ``signoff/pending``, passed in 1,351 s
+with an empty HOME: the gunlek rows 904 s and its planted faults 284 s,
+bias, leak_dac and mirror signed off, and gunlek open on its pending rows
+alone. Before the
 sense front end, the clean-clone CI run of c4737ac took 1,137 s: the idd
 bench solves operating points instead of a 10 ms transient, the trim search
 is clocked from a digital source, and the supply_fall and supply_step_hold
