@@ -73,35 +73,28 @@ class Split(unittest.TestCase):
         self.assertEqual(meters, [("share_sense_na", "vshare_sense"), ("share_shift_na", "vshare_shift"),
                                   ("share_shift_core_na", "vshare_shift_core")])
 
-    def test_missing_top_fails(self):
-        print("split: no top", flush=True)
+    def assert_split_fails(self, what, old, new):
+        print(f"split: {what}", flush=True)
         with self.assertRaises(measure.MeasureError):
-            idd.split_top(TOP.replace("gunlek", "other"))
+            idd.split_top(TOP.replace(old, new))
+
+    def test_missing_top_fails(self):
+        self.assert_split_fails("no top", "gunlek", "other")
 
     def test_top_without_ends_fails(self):
-        print("split: no .ends", flush=True)
-        with self.assertRaises(measure.MeasureError):
-            idd.split_top(TOP.replace(".ends gunlek\n", ""))
+        self.assert_split_fails("no .ends", ".ends gunlek\n", "")
 
     def test_top_without_supply_port_fails(self):
-        print("split: no vdd_core port", flush=True)
-        with self.assertRaises(measure.MeasureError):
-            idd.split_top(TOP.replace(".subckt gunlek vdd vdd_core", ".subckt gunlek vdd"))
+        self.assert_split_fails("no vdd_core port", ".subckt gunlek vdd vdd_core", ".subckt gunlek vdd")
 
     def test_resistor_on_the_rail_fails(self):
-        print("split: a resistor on vdd", flush=True)
-        with self.assertRaises(measure.MeasureError):
-            idd.split_top(TOP.replace("cdecouple vdd vss 1p", "rbleed vdd vss 1meg"))
+        self.assert_split_fails("a resistor on vdd", "cdecouple vdd vss 1p", "rbleed vdd vss 1meg")
 
     def test_instance_without_cell_fails(self):
-        print("split: garbled instance", flush=True)
-        with self.assertRaises(measure.MeasureError):
-            idd.split_top(TOP.replace("xsense in mid vdd vss sense", "xsense"))
+        self.assert_split_fails("garbled instance", "xsense in mid vdd vss sense", "xsense")
 
     def test_colliding_node_fails(self):
-        print("split: node taken", flush=True)
-        with self.assertRaises(measure.MeasureError):
-            idd.split_top(TOP.replace("cw_out out vss 20f", "cw_out vdd_xsense vss 20f"))
+        self.assert_split_fails("node taken", "cw_out out vss 20f", "cw_out vdd_xsense vss 20f")
 
 
 class Raw(unittest.TestCase):
