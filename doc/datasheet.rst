@@ -360,16 +360,17 @@ and fast (ff, 3.6 V, best case), and typ is the tt figure.
 
 Sources:
 
-1. ``signoff sim signoff/gunlek.toml BENCH`` for every bench at tt, slow and
-   fast, with leak_dac, mirror and bias extracted and the other blocks as
-   schematics; the trim figures come from the trim bench, the supply
+1. The clean-clone CI run of ce36c54 (``signoff run signoff/gunlek.toml``,
+   every bench at tt, slow and fast), with leak_dac, mirror and bias
+   extracted and the other blocks as schematics; the trim figures come from the trim bench, the supply
    current from the idd bench with the routed search as standard cells, and the
    blanking times from the startup bench, which runs the start-up block
    alone.
-2. ``make model-population``: the model's population of 10,000 dies
+2. ``make model-population`` on this version: the model's population of 10,000 dies
    (seed 1) at the parameters of each corner, with the mismatch of 100
    fixed-seed samples at tt and the estimated leakage spread.
-3. ``signoff sim signoff/gunlek.toml model`` at tt, slow and fast: the
+3. ``signoff sim signoff/gunlek.toml model`` at tt, slow and fast, run by
+   ``make model-params`` on this version (extracted core): the
    model's block runs, its fit, its .noise run and its comparison with code
    sweeps on transistors.
 
@@ -400,8 +401,9 @@ Production figures
 ------------------
 
 The Python model in ``model/`` predicts the trip of every code from block
-runs at each corner, and agrees with the transistors within 0.46 °C
-over codes 0, 8, 16, 24 and 31 (row model_agreement). Its population of
+runs at each corner, and agrees with the transistors within 0.094 °C
+over codes 0, 8, 16, 24 and 31 (row model_agreement, ``make model-params``
+on this version [3]). Its population of
 10,000 dies carries the measured mismatch of the mirror, the load and the
 Schmitt trigger, and a die-to-die spread of the unit leakage with σ(ln I) of
 0.453. That leakage spread is an estimate, taken from a published 20 °C
@@ -410,14 +412,14 @@ not vary junction leakage in its mismatch models.
 
 The search keeps the largest code whose rising trip lies above 150 °C, so
 a trimmed die trips between 150 °C and the next code's step above it. The
-steps are about 1.8 °C near the typical code, but 5.5 °C from code 0 to 1
-and 3.9 °C from code 1 to 2 (model at tt [3]). A die that leaks more than about twice the
-typical die is trimmed to code 0 or 1 and can trip more than 3 °C high. The
-trimmed trip holds ±3 °C for a die leakage of 0.24 to 1.99 times the
-typical die at tt (0.22 to 1.79 at slow, 0.30 to 2.41 at fast), and
-±1.5 °C for 0.27 to 1.11 times at tt (model, no mismatch, ``make
-model-population`` [2]). A die that leaks
-less than the lower end trips above 153 °C even at code 31.
+steps are about 1 to 2.4 °C near the typical code, but 5.2 °C from code 0 to
+1 and 4.5 °C from code 1 to 2 (model at tt [3]). A die that leaks more than
+about twice the typical die is trimmed to code 0 or 1 and can trip more than
+3 °C high. The trimmed trip holds ±3 °C for a die leakage of 0.24 to 1.79
+times the typical die at tt (0.20 to 1.44 at slow, 0.32 to 2.41 at fast),
+and ±1.5 °C for 0.27 to 1.02 times at tt (model, no mismatch, ``make
+model-population`` [2]). A die that leaks less than the lower end trips
+above 153 °C even at code 31.
 
 The plot gives the rising trip of every code from the model beside the
 five codes swept on transistors.
@@ -428,26 +430,25 @@ five codes swept on transistors.
 
 The chatter estimate comes from a .noise run, because the simulator's
 devices are silent in transient, and it is labelled as an estimate. The
-noise at the Schmitt input is 1.55 to 1.70 mV rms over the corners, or about 0.02 °C ([3]). A release needs the input to fall
-through the whole hysteresis, about 450 σ, so the estimated chance of a false
-release within ten years is negligible (10^-45000). The hysteresis, not the
-noise, sets the release.
+noise at the Schmitt input is 2.05 to 2.10 mV rms over the corners, or
+about 0.03 °C ([3]). A release needs the input to fall through the whole
+hysteresis, about 350 σ, so the estimated chance of a false release within
+ten years is negligible. The hysteresis, not the noise, sets the release.
 
 Supply current
 --------------
 
 With the flag low, the block draws only leakage. At tt and 3.3 V it is
-22.3 nA at 27 °C, 765 nA at 125 °C and 1.51 µA at 140 °C, and the
-search's standard cells draw most of it (22.0, 725 and 1228 nA). The
-figures are settled operating points from ``signoff sim
-signoff/gunlek.toml idd --corner tt --at temp=27,60,100,125,140``
-(extracted core, the search as the 144 cells of its routed netlist). Below
-about 15 °C the bench does not find the settled state at tt, so no figure
-is given there. The current of vdd includes the Schmitt trigger's two
-branches, which draw their current from the load voltage and so grow with
-the leakage. At 27 °C the mirror draws 0.23 of the 0.24 nA of the analog
-part. At 140 °C the flag is still low, but the Schmitt trigger's input
-lies above VTH− and its branches draw 233 nA.
+298 nA at 100 °C, 756 nA at 125 °C and 1.49 µA at 140 °C, and the search's
+standard cells draw most of it (294, 725 and 1228 nA). The figures are
+settled operating points from ``make idd-sweep`` on this version (extracted
+leak_dac, mirror and bias, the search as the 144 cells of its routed
+netlist); the 125 °C figure is also the CI run's idd_125. Below 70 °C the
+bench's operating-point sweep does not hold the settled state on this
+version, so no figure is given there (see Known limitations). At 140 °C the
+flag is still low, but the Schmitt trigger's input lies above VTH− and its
+branches draw 223 nA. The plot below is of the earlier front end, from 27
+to 140 °C.
 
 .. image:: idd_vs_temp.png
 
