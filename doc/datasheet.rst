@@ -288,7 +288,7 @@ and fast (ff, 3.6 V, best case), and typ is the tt figure.
      - mV
      - extracted [1]
    * - Time to flag at power-up
-     - 175 °C, 10 µs ramp, from 0 V
+     - 175 °C, 10 µs ramp, from 0 V, code 16
      - 80.5
      - 95.4
      - 107.4
@@ -393,6 +393,9 @@ codes 16 and 31, with vdd_core absent, and 25 °C above the trip of code 31;
 the flag during 1 µs and 1 ms ramps at −40 and 125 °C; the end of the
 blanking) are in the results table of the README, from the CI run of
 ``signoff run signoff/gunlek.toml`` (extracted leak_dac, mirror and bias).
+A die at a lower code, such as code 8, which the search keeps on a typical
+die, raises the flag later than at code 16, because fewer units charge the
+load once the blanking ends.
 The plot shows a power-up at 175 °C at tt.
 
 .. image:: powerup.png

@@ -26,7 +26,7 @@ vdd ──┬──────────────────────�
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gunlek.toml` in the clean-clone CI run of ce36c54, which took 1,497 s with an empty HOME and stopped after gunlek, whose core_late_quiet row failed at slow before it was listed in `signoff/pending`, so leak_dac and mirror did not run in it. The clean-clone CI run of 1490875, with that row pending and the same circuits and benches, passed in 1,351 s: bias, leak_dac and mirror end in SIGNOFF PASS and gunlek in SIGNOFF OPEN on its pending rows alone. leak_dac, mirror and bias are drawn and simulated as extracted ("extracted core"); the other blocks, code_watch among them, are schematics, and the search runs in d_cosim, or as standard cells in the idd bench. The search finds code 8 at tt, 6 at slow and 11 at fast. Rows marked pending are unmet, with the reason and the best figure in `signoff/pending`; a row with no figure in a column had a run at that corner that stopped or gave no value, and where one of a row's runs gave no value, the run records no figure for that row at all, so its figures are in its pending reason. The open items are power-up at code 0 (out of reach, with three recorded attempts), vdd_core arriving after vdd at the slow corner, and the idd bench's 27 °C point, which the operating-point sweep does not reach on this version (idd_27 is a stretch row and prints no figure). The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio), `signoff run signoff/mirror.toml` (row gain) and `signoff run signoff/bias.toml` (row vb_supply), each with DRC, LVS and its row on the extracted netlist. CI runs the same benches through `signoff run`, with the planted faults.
+Every figure below comes from `signoff run signoff/gunlek.toml` in the clean-clone CI run of ce36c54, which took 1,497 s with an empty HOME and stopped after gunlek, whose core_late_quiet row failed at slow before it was listed in `signoff/pending`, so leak_dac and mirror did not run in it. The clean-clone CI run of 1490875, with that row pending and the same circuits and benches, passed in 1,351 s: bias, leak_dac and mirror end in SIGNOFF PASS and gunlek in SIGNOFF OPEN on its pending rows alone. leak_dac, mirror and bias are drawn and simulated as extracted ("extracted core"); the other blocks, code_watch among them, are schematics, and the search runs in d_cosim, or as standard cells in the idd bench. The search finds code 8 at tt, 6 at slow and 11 at fast. Rows marked pending are unmet, with the reason and the best figure in `signoff/pending`; a row with no figure in a column had a run at that corner that stopped or gave no value, and where one of a row's runs gave no value, the run records no figure for that row at all, so its figures are in its pending reason. The open items are power-up at code 0 (out of reach, with three recorded attempts), vdd_core arriving after vdd at the slow corner, and the idd bench's 27 °C point, which the operating-point sweep does not reach on this version (idd_27 is a stretch row and prints no figure). The drawn cells are signed off by `signoff run signoff/leak_dac.toml` (row group16_ratio), `signoff run signoff/mirror.toml` (row gain) and `signoff run signoff/bias.toml` (row vb_supply), each with DRC, LVS and its row on the extracted netlist. CI runs the same benches through `signoff run`, with the planted faults. The rows of the powerup bench run at code_in 16.
 
 Rows of the specification:
 
